@@ -34,11 +34,9 @@ lock:
 tb:
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at temp=$(TEMP)
 
-trim:
-	SIGNOFF_SEED=$(SEED) signoff sim $(CONFIG) trim --corner typ
 
 core:
 	signoff sim $(CONFIG) core --corner typ
 
-model layout datasheet:
+trim model layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -14,7 +14,22 @@ Cause. f0 sat 13 % low because C_node is larger than 10 pF (the array junctions)
 
 Fix. If1 was raised to 4.27 uA and If2 to 0.854 uA (If1/5). If3 and If4 were raised together by 2.3 times to 0.854 uA and 171 nA, which keeps H/Q and the zero at DC. The same bench then gave f0 = 2.0007 MHz, Q = 10.08 and a peak gain of 1.77. The Q lag budget of the plan (0.03 rad) is therefore exceeded by about three times, and the Q DAC must carry the larger If3 and If4.
 
+1.2 DAC ratios after the core fix
+---------------------------------
+
+The DACs were first drawn for the plan's currents. The f0 DAC's input diode was cut from 88 to 76 units, so that code 26 gives I_0 = 88/76 of I_P (4.27 uA from a 3.7 uA PTAT), and the Q DAC's input diode was cut from 40 to 20 units, which doubles If3 and If4 to I_0/5 and I_0/25 at Q code 6. With the PTAT, both DACs, the splitter, the core and the output mirror, the trim bench at typical (``signoff sim signoff/ifband.toml tone --corner typ``) measured f0 = 1.811 MHz at F0CODE 16 and 2.172 MHz at F0CODE 32, and ended on F0CODE 24 and QCODE 6 with f0 = 1.9922 MHz and Q = 10.39.
+
+1.3 Input and output levels
+---------------------------
+
+The splitter takes IIN at the u_L diode, so IIN rests at one VBE (0.63 V at typical in the core bench) with about Vt/(2 Iq) of input resistance, not at two VBE as the plan's pin table says. A two-VBE input that stays class-AB needs a feedback loop or a PNP, and neither was built in the first cut. Because the next stage's input sits at one VBE, the y_R cascode on VCNL (whose sources the PTAT sets near 0.9 V) runs in its linear region, and y_R's collector then follows IOUT. The output device's VCE stays near 0.6 V, inside the 1.2 V rule, but y_R is not cascoded as the plan intends. This is listed in signoff/pending.
+
+1.4 Start-up time measure
+-------------------------
+
+The startup deck first timed each ramp from its start, so the 1 ms ramp read 621 us although the PTAT was inside its band long before the ramp ended. The limit counts from the end of the supply ramp, so the deck now reads the time from the end of each ramp until I_P stays within 2 % of Vt ln 8/R, and a PTAT that is already inside the band reads 0. A PTAT that never enters the band prints no value.
+
 2 Attempts at missed limits
 ===========================
 
-No row of the specification has been measured on the whole filter yet, so no attempt is recorded.
+No row of the specification has been missed after a measurement yet, so no attempt is recorded.

@@ -15,21 +15,22 @@ The signal and bias paths are shown below.
 
 ## 2 Status and results
 
-The project is at its first cut. The table below gives every row of the specification and where it stands. No figure of the filter has been measured yet, because the core, the splitter and the output mirror are not yet written as transistors.
+The project is at its first cut. The whole filter (PTAT, both DACs, splitter, core and output mirror) runs as transistors at the typical corner, where the trim search and the two-tone bench work. The table below gives every row of the specification and where it stands. Every figure is from the schematic, with the kit's models, in the run named beside it (`signoff sim signoff/ifband.toml BENCH --corner CORNER`, 2026-12-22).
 
-| Row | Limit | Figure | Source |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typ, function | selectivity at least 18 dB | not measured | pending |
-| f0_trimmed, q_trimmed | 3 %, 15 % | not measured | pending |
-| trim_f0_residual, trim_q_residual | 1.5 %, 10 % | not measured | pending |
-| offset | ±400 nA, 3 sigma | not measured | pending |
-| thd, vce_max | 1 %, 1.2 V | not measured | pending |
-| dynamic_range | at least 56 dB | not measured | pending |
-| power | at most 0.5 mW | not measured | pending |
-| startup | at most 20 µs | not measured | pending |
-| model_f0 | 1 % | not measured | pending |
+| function_typ | selectivity at least 18 dB | 21.73 dB (ideal 23.5 dB), after trim to F0CODE 24, QCODE 6 | tone, typ |
+| function | 18 dB at every corner | see signoff/pending | tone, slow and fast, in CI |
+| startup | at most 20 us after the ramp | 0 us at typ, slow and fast (settled within the ramp) | startup, each corner |
+| f0_trimmed, q_trimmed | 3 %, 15 % | not measured, no bench yet | pending |
+| trim_f0_residual, trim_q_residual | 1.5 %, 10 % | not measured, no bench yet | pending |
+| offset | ±400 nA, 3 sigma | not measured, no bench yet | pending |
+| thd, vce_max | 1 %, 1.2 V | not measured, no bench yet | pending |
+| dynamic_range | at least 56 dB | not measured, no bench yet | pending |
+| power | at most 0.5 mW | not measured, no bench yet | pending |
+| model_f0 | 1 % | no model yet | pending |
 
-Every open item, with its reason, is in signoff/pending, which CI prints at the end of each run.
+The trim in the tone run at typ ended on f0 = 1.9922 MHz and Q = 10.39. Every open item, with its reason, is in signoff/pending, which CI prints at the end of each run.
 
 ## 3 Commands
 
@@ -40,7 +41,7 @@ The two commands below run the filter and the regression.
 | `make tb CORNER=slow TEMP=-40` | the tone bench of the whole filter at one corner, through `signoff sim` |
 | `make test` | the trim tool's tests (pytest), then `signoff run signoff/ifband.toml`, then prints signoff/pending |
 
-`make trim SEED=7` runs the trim bench on one mismatch sample once that bench exists. The trim search and its measurement are the Python package trim/, and its tests are in tests/.
+`make trim SEED=7` is not built yet: the trim search runs inside the tone bench, and its own bench on mismatch samples is listed in signoff/pending. The trim search and its measurement are the Python package trim/, and its tests are in tests/.
 
 ## 4 Tools
 
