@@ -15,12 +15,12 @@ The signal and bias paths are shown below.
 
 ## 2 Status and results
 
-The project is at its first cut. The whole filter (PTAT, both DACs, splitter, core and output mirror) runs as transistors at the typical corner, where the trim search and the two-tone bench work. The table below gives every row of the specification and where it stands. Every figure is from the schematic, with the kit's models, in the run named beside it (`signoff sim signoff/ifband.toml BENCH --corner CORNER`, 2026-12-22).
+The project is at its first cut. The whole filter (PTAT, both DACs, splitter, core and output mirror) runs as transistors at the typical, slow and fast corners, where the trim search and the two-tone bench work. The table below gives every row of the specification and where it stands. Every figure is from the schematic, with the kit's models, in the run named beside it (`signoff sim signoff/ifband.toml BENCH --corner CORNER`, 2026-12-22).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | function_typ | selectivity at least 18 dB | 21.73 dB (ideal 23.5 dB), after trim to F0CODE 24, QCODE 6 | tone, typ |
-| function | 18 dB at every corner | see signoff/pending | tone, slow and fast, in CI |
+| function | 18 dB at every corner | 23.52 dB at slow (F0CODE 44, QCODE 2), 25.18 dB at fast (F0CODE 9, QCODE 6) | tone, slow and fast |
 | startup | at most 20 us after the ramp | 0 us at typ, slow and fast (settled within the ramp) | startup, each corner |
 | f0_trimmed, q_trimmed | 3 %, 15 % | not measured, no bench yet | pending |
 | trim_f0_residual, trim_q_residual | 1.5 %, 10 % | not measured, no bench yet | pending |
@@ -30,7 +30,7 @@ The project is at its first cut. The whole filter (PTAT, both DACs, splitter, co
 | power | at most 0.5 mW | not measured, no bench yet | pending |
 | model_f0 | 1 % | no model yet | pending |
 
-The trim in the tone run at typ ended on f0 = 1.9922 MHz and Q = 10.39. Every open item, with its reason, is in signoff/pending, which CI prints at the end of each run.
+The trim in the tone runs ended on f0 = 1.9922 MHz and Q = 10.39 at typ, 1.9979 MHz and 10.52 at slow, and 1.9945 MHz and 10.29 at fast. The planted fault that cuts the PTAT's start-up device is caught by the startup row (`signoff run signoff/ifband.toml --only faults`, 1123 s). Every open item, with its reason, is in signoff/pending, which CI prints at the end of each run.
 
 ## 3 Commands
 
