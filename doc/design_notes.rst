@@ -29,6 +29,16 @@ The splitter takes IIN at the u_L diode, so IIN rests at one VBE (0.63 V at typi
 
 The startup deck first timed each ramp from its start, so the 1 ms ramp read 621 us although the PTAT was inside its band long before the ramp ended. The limit counts from the end of the supply ramp, so the deck now reads the time from the end of each ramp until I_P stays within 2 % of Vt ln 8/R, and a PTAT that is already inside the band reads 0. A PTAT that never enters the band prints no value.
 
+1.5 PTAT bias diodes in the cold
+---------------------------------
+
+The 1 ms supply ramp at -40 C stopped with 'timestep too small' at the thermal node of the npn13G2 diodes in the VCNH and VCNL stacks, which carry about 1 uA. These three diodes run with selft=0, because at that current their self-heating is in the millikelvin range. The 8 and 64 units of the dVBE cell keep the kit's self-heating.
+
+1.6 Results of the first cut
+----------------------------
+
+The tone bench (trim, then tones of 10 uA at 2.0 and 1.0 MHz) met the function row at every corner in ``signoff sim signoff/ifband.toml tone --corner CORNER``: 21.73 dB at typ, 23.52 dB at slow and 25.18 dB at fast. The trim ended on F0CODE 24, 44 and 9, which leaves 19 codes of margin at the slow end and 9 at the fast end before mismatch. The startup deck read 0 us at each corner, and the planted fault that cuts the start-up device was caught by the startup row in ``signoff run signoff/ifband.toml --only faults`` (1123 s). A whole-filter transient of 30 us took about 14 minutes at typ, far longer than the plan's 4 to 6 minutes, which the remaining transient benches (thd, offset, idle) must allow for.
+
 2 Attempts at missed limits
 ===========================
 

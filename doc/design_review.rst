@@ -23,7 +23,7 @@ The table below carries each finding of the architecture's design review, the fi
 8    one cascode bias cannot serve both windows       medium    VCNH and VCNL                                    vce_max at every corner                    not run
 9    matched output mirror too slow                   medium    one PMOS mirror, y_R through its own cascode     thd, offset                                not run
 10   weak-inversion PTAT mirror mismatch              medium    degenerated PTAT and DAC mirrors                 hold bench on mismatch samples             not run
-11   start-up bench passes a dead PTAT                medium    settle into 2 % of the design I_P, branch off    startup; planted start-up fault            startup met at 3 corners
+11   start-up bench passes a dead PTAT                medium    settle into 2 % of the design I_P, branch off    startup; planted start-up fault            startup met at 3 corners; fault caught
 12   CPU budget left out faults and offset            medium    offset from a checked operating point + 2 us     CI log with each bench's time              not run
 13   shifted bases lag and raise Q                    medium    lag budget 0.03 rad; If3, If4 set with the lag   q_trimmed, trim_q_residual                 lag larger than budget, see notes
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
