@@ -6,8 +6,9 @@ CORNER ?= typ
 TEMP   ?= 27
 SEED   ?= 7
 CONFIG := signoff/ifband.toml
+OUT    := build/signoff/ifband
 
-.PHONY: test pytest signoff pending lock tb trim core model layout datasheet
+.PHONY: test pytest signoff cpu pending lock tb trim core model layout datasheet
 
 # ---------------------------------------------------------------
 # regression
@@ -17,8 +18,13 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU table is printed whatever the verdict, so a failing run still
+# shows what each bench cost.
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(OUT); exit $$status
+
+cpu:
+	$(PYTHON) -m benches.cpu $(OUT)
 
 pending:
 	@echo "signoff/pending:"
@@ -34,9 +40,12 @@ lock:
 tb:
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at temp=$(TEMP)
 
+# one mismatch die at typical, trimmed by the production procedure
+trim:
+	$(PYTHON) -m trim --seed $(SEED)
 
 core:
 	signoff sim $(CONFIG) core --corner typ
 
-trim model layout datasheet:
+model layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

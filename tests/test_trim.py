@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim.cli import run_trim
+from trim.runner import F0_PINS, Q_PINS, Die, trim
 from trim.measure import MeasureError, measure, read_sweep
 from trim.search import nearest, search
 
@@ -201,15 +201,52 @@ def test_sweep_failure_propagates():
         search(measure_at)
 
 
-def test_run_trim_on_files(tmp_path):
+class FakeSession:
+    """Answers the runner's commands with synthetic sweeps of the codes it set."""
+
+    def __init__(self, folder, law):
+        self.deck = folder / "deck.sp"
+        self.law = law
+        self.levels = {}
+        self.commands = []
+
+    def run(self, *commands):
+        for command in commands:
+            self.commands.append(command)
+            words = command.split()
+            if words[0] == "alter" and words[1] in F0_PINS + Q_PINS:
+                self.levels[words[1]] = float(words[-1])
+            elif words[0] == "wrdata":
+                f0_code = sum(1 << (5 - i) for i, pin in enumerate(F0_PINS) if self.levels[pin] > 1.5)
+                q_code = sum(1 << (3 - i) for i, pin in enumerate(Q_PINS) if self.levels[pin] > 1.5)
+                response = bandpass(SWEEP, *self.law(f0_code, q_code))
+                np.savetxt(self.deck.parent / words[1],
+                           np.column_stack([SWEEP, response.real, response.imag]))
+        return []
+
+
+def finding_5_law(f0_code, q_code):
     k = 1.864e6 / (72 + 32)
+    return k * (72 + f0_code), 7.0 * 20 / (14 + q_code)
 
-    def simulate(f0_code, q_code):
-        path = tmp_path / f"sweep_{f0_code}_{q_code}.txt"
-        response = bandpass(SWEEP, k * (72 + f0_code), 7.0 * 20 / (14 + q_code))
-        np.savetxt(path, np.column_stack([SWEEP, response.real, response.imag]))
-        return path
 
-    result = run_trim(simulate)
+def test_runner_trims_through_code_pins(tmp_path):
+    session = FakeSession(tmp_path, finding_5_law)
+    result = trim(Die(session, vdd=3.3, temp=27))
     assert (result.f0_code, result.q_code) == (40, 0)
     assert result.q == pytest.approx(10.0, rel=1e-2)
+
+    # the die is left at the chosen codes, pins at the supply level or zero
+    assert session.levels == {"vf0c5": 3.3, "vf0c4": 0.0, "vf0c3": 3.3, "vf0c2": 0.0,
+                              "vf0c1": 0.0, "vf0c0": 0.0, "vq3": 0.0, "vq2": 0.0,
+                              "vq1": 0.0, "vq0": 0.0}
+
+
+def test_runner_follows_the_supply(tmp_path):
+    session = FakeSession(tmp_path, finding_5_law)
+    die = Die(session, vdd=3.3, temp=27)
+    die.set_codes(63, 15)
+    die.condition(3.0, 85)
+    assert set(session.levels.values()) == {3.0}
+    assert "option temp = 85" in session.commands
+    assert "alter vsup dc = 3.0" in session.commands

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------
+# __main__.py  make trim: one mismatch die trimmed at typical
+# ---------------------------------------------------------------
+"""python3 -m trim --seed 7
+
+Draws one die from the kit's mismatch models at typical process, 3.3 V
+and 27 C, trims it by the production procedure and prints both codes
+and the trimmed f0 and Q.
+"""
+
+import argparse
+import os
+from pathlib import Path
+
+from benches.filter import ROOT, Corner, open_die, print_trim
+from trim.runner import trim
+
+CELLS = ["ifband_splitter", "ifband_core", "ifband_ptat", "ifband_dac_f0", "ifband_dac_q", "ifband_mirror"]
+
+# typical sections of the kit's corner libraries, with mismatch
+LIBRARIES = [("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
+             ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch"),
+             ("cornerHBT.lib", "hbt_typ_mismatch"), ("cornerDIO.lib", "dio_tt")]
+
+
+def environment(folder, seed):
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+    osdi = sorted((models / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SystemExit(f"no OSDI models under {models / 'osdi'}")
+    (folder / ".spiceinit").write_text("\n".join(
+        ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi),
+         f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+
+    header = folder / "header.spice"
+    header.write_text("\n".join(
+        [*(f".lib {models / 'models' / name} {section}" for name, section in LIBRARIES),
+         f".include {models / 'models/sg13g2_bondpad.lib'}",
+         f".option seed={seed} method=gear reltol=1e-4", ".temp 27", ".param vdd=3.3"]) + "\n")
+
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS))
+
+    os.environ.update(SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    return Corner(header=header, netlist=netlist, folder=folder, vdd=3.3, temp=27)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m trim", description=__doc__.splitlines()[2])
+    parser.add_argument("--seed", type=int, required=True, help="mismatch draw, 1 or more")
+    parser.add_argument("--out", default="build/trim", help="work folder")
+    args = parser.parse_args()
+    if args.seed < 1:
+        parser.error("--seed takes 1 or more")
+
+    folder = (Path(args.out) / f"seed{args.seed}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = environment(folder, args.seed)
+    session, die = open_die(corner, "trim", ["IIN 0 iin dc 0 ac 1"])
+    with session:
+        result = trim(die)
+
+    for code, (f0, q) in sorted(result.f0_history.items()):
+        print(f"* F0CODE {code:2d} at the nominal QCODE: f0 {f0 / 1e6:.5f} MHz, Q {q:.3f}")
+    for code, (f0, q) in sorted(result.q_history.items()):
+        print(f"* F0CODE {result.f0_code:2d}, QCODE {code}: f0 {f0 / 1e6:.5f} MHz, Q {q:.3f}")
+    print(f"seed = {args.seed}")
+    print_trim(result)
+
+
+if __name__ == "__main__":
+    main()
