@@ -32,9 +32,11 @@ VSNK   sink     0        0.6
 * designed I_P
 * The target is Vt*ln(8)/R with R read from a copy of the composite resistor,
 * so it follows temperature and the resistor corner but never the cell's state.
+* Vt carries the emission coefficient nf of the kit's npn13G2 model.
+.param nf_npn13g2 = 1.018
 IREF   0        resistor 1u
 XRREF  resistor 0 0      ifband_ptat_resistor
-BDES   design   0        V = 1.018*8.617333e-5*(temper+273.15)*ln(8)*1u/v(resistor)
+BDES   design   0        V = nf_npn13g2*8.617333e-5*(temper+273.15)*ln(8)*1u/v(resistor)
 BERR   deviation 0       V = abs(i(VIP)/v(design) - 1)
 
 * start-up branch share
@@ -90,5 +92,11 @@ if fast_ok and slow_ok
   end
   echo "start_us = $&start_us"
 end
+
+* CPU time
+* user and system ticks of this ngspice process, 100 a second
+let ticks = `cut -d" " -f14 /proc/$$/stat` + `cut -d" " -f15 /proc/$$/stat`
+let cpu_s = ticks/100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -48,80 +48,82 @@ XMN1    nmos_gate     nmos_gate     base          VSS  sg13_hv_nmos w=2u   l=1u 
 XMN2    pmos_cascode  nmos_gate     wide_collector VSS  sg13_hv_nmos w=2u   l=1u  ng=1 as=0.80p ad=0.80p ps=4.8u pd=4.8u
 
 * unit array, 8 units
-XQU1    base          base          VSS           VSS npn13G2 Nx=1
-XQU2    base          base          VSS           VSS npn13G2 Nx=1
-XQU3    base          base          VSS           VSS npn13G2 Nx=1
-XQU4    base          base          VSS           VSS npn13G2 Nx=1
-XQU5    base          base          VSS           VSS npn13G2 Nx=1
-XQU6    base          base          VSS           VSS npn13G2 Nx=1
-XQU7    base          base          VSS           VSS npn13G2 Nx=1
-XQU8    base          base          VSS           VSS npn13G2 Nx=1
+* Every unit carries under 0.5 uA and heats by millikelvins, so selft=0:
+* the thermal nodes gave NaN in the fast corner's operating point.
+XQU1    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU2    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU3    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU4    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU5    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU6    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU7    base          base          VSS           VSS npn13G2 Nx=1 selft=0
+XQU8    base          base          VSS           VSS npn13G2 Nx=1 selft=0
 
 * wide array, 64 units
-XQW1    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW2    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW3    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW4    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW5    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW6    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW7    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW8    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW9    wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW10   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW11   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW12   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW13   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW14   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW15   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW16   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW17   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW18   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW19   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW20   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW21   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW22   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW23   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW24   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW25   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW26   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW27   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW28   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW29   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW30   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW31   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW32   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW33   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW34   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW35   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW36   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW37   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW38   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW39   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW40   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW41   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW42   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW43   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW44   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW45   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW46   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW47   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW48   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW49   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW50   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW51   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW52   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW53   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW54   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW55   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW56   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW57   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW58   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW59   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW60   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW61   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW62   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW63   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
-XQW64   wide_collector base         wide_emitter  VSS npn13G2 Nx=1
+XQW1    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW2    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW3    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW4    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW5    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW6    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW7    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW8    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW9    wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW10   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW11   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW12   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW13   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW14   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW15   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW16   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW17   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW18   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW19   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW20   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW21   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW22   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW23   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW24   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW25   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW26   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW27   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW28   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW29   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW30   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW31   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW32   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW33   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW34   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW35   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW36   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW37   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW38   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW39   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW40   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW41   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW42   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW43   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW44   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW45   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW46   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW47   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW48   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW49   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW50   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW51   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW52   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW53   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW54   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW55   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW56   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW57   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW58   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW59   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW60   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW61   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW62   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW63   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
+XQW64   wide_collector base         wide_emitter  VSS npn13G2 Nx=1 selft=0
 
 XR     wide_emitter  VSS           VSS ifband_ptat_resistor
 

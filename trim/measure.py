@@ -108,7 +108,8 @@ def measure(freqs, mags):
 # ngspice wrdata files
 # ---------------------------------------------------------------
 
-def read_sweep(path):
+def read_table(path, widths=(2, 3)):
+    """The numeric rows of an ngspice wrdata file, each of one of these widths."""
     try:
         with open(path) as file:
             lines = file.read().splitlines()
@@ -124,16 +125,20 @@ def read_sweep(path):
             row = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: non-numeric line {line.strip()!r}") from None
-        if len(row) not in (2, 3):
-            raise MeasureError(f"{path}:{number}: {len(row)} column(s), expected 2 or 3")
+        if len(row) not in widths:
+            expected = " or ".join(str(width) for width in widths)
+            raise MeasureError(f"{path}:{number}: {len(row)} column(s), expected {expected}")
         if rows and len(row) != len(rows[0]):
             raise MeasureError(f"{path}:{number}: {len(row)} columns, earlier lines have {len(rows[0])}")
         rows.append(row)
     if not rows:
-        raise MeasureError(f"{path}: empty sweep file")
+        raise MeasureError(f"{path}: empty file, no data rows")
+    return np.array(rows)
 
+
+def read_sweep(path):
     # A complex vector is written as real and imaginary columns
-    data = np.array(rows)
+    data = read_table(path)
     freqs = data[:, 0]
     mags = data[:, 1] if data.shape[1] == 2 else np.hypot(data[:, 1], data[:, 2])
 

@@ -15,7 +15,7 @@ SWEEP = "ac dec 400 1meg 4meg"
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such (vector|command)|unable to find|"
-                   r"is not a valid|undefined parameter|doanalyses:", re.I)
+                   r"is not a valid|undefined parameter|doanalyses:|is not available", re.I)
 
 
 class SessionError(RuntimeError):
@@ -60,9 +60,9 @@ class Session:
             self.log.flush()
             raise SessionError(f"ngspice ended during: {commands[:1]}, see {self.log.name}")
 
+        self.log.flush()
         errors = [line.strip() for line in printed if ERROR.search(line)]
         if errors:
-            self.log.flush()
             raise SessionError(f"ngspice: {errors[0]} (in {commands[:1]}), see {self.log.name}")
         return printed
 
