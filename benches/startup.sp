@@ -48,7 +48,9 @@ save i(VIP) v(design) v(deviation) v(share)
 
 * fast ramp
 * A start later than the window counts as none, since the limit is 20 us.
-tran 20n 30u 0 100n
+* Both runs start from every node at zero (uic), which is the state at
+* power-up; an operating point at 0 V has no unique solution to find.
+tran 20n 30u 0 100n uic
 let settle_10us = -1
 let error_10us  = 1
 let share_10us  = 1
@@ -68,7 +70,7 @@ set fast_us = $&fast_us
 * The step is held at 1 us because longer steps stall the npn thermal nodes.
 alterparam tramp = 1m
 reset
-tran 1u 1.05m 0 1u
+tran 1u 1.05m 0 1u uic
 let settle_1ms  = -1
 let error_1ms   = 1
 let share_1ms   = 1

@@ -58,7 +58,7 @@ The offset deck (``signoff sim signoff/ifband.toml offset --corner typ``, 40 mis
 
 The thd bench (``signoff sim signoff/ifband.toml thd --corner typ --at ipeak=2e-5``) trimmed the filter to F0CODE 24 and QCODE 6 and read THD = 7.48 % at IOUT, with H2 = 7.17 % and H3 = 1.35 %, and an in-band gain of 1.14. In the review of the first cut the core's own y_L - y_R carried only 0.16 % at 2 f0 (10 uA tone) and 2.6 % THD in all at 20 uA, so the second harmonic at IOUT comes from the output path: y_L reaches IOUT through the PMOS mirror and y_R directly, and the two class-AB halves no longer cancel at 2 f0. The core's own distortion comes from the lag of its shifted bases, which the core bench (``signoff sim signoff/ifband.toml core --corner typ``) now reads as sum_phi_rad = 0.125 rad against a budget of 0.015 rad, 0.116 rad of it on the node-2 shifted base. Both causes are known and neither is mended in this cut. The highest VCE of any npn13G2 in the same run was 1.036 V, which meets vce_max.
 
-At the other corners (``signoff sim signoff/ifband.toml thd --corner slow`` and ``--corner fast``) THD read 25.8 % at slow and 6.13 % at fast at 20 uA, and 13.7 % and 8.95 % at 40 uA; vce_max read 0.985 and 1.049 V. At slow the 20 uA tone came out with a gain of 3.29 (H2 22.3 %, H3 10.9 %), against 1.57 for the 10 uA tones of the tone bench and 1.81 at 40 uA. A Q that rises with the swing, as the lag of the shifted bases makes it, and the y_L cascode of section 1.10 at 3.0 V both act there, and they were not separated. The row is listed in signoff/pending.
+At the other corners (``signoff sim signoff/ifband.toml thd --corner slow`` and ``--corner fast``) THD read 25.8 % at slow and 6.13 % at fast at 20 uA, and 13.7 % and 8.95 % at 40 uA (14.8 % at slow in the CI run after the PTAT units took selft=0); vce_max read 0.985 and 1.049 V. At slow the 20 uA tone came out with a gain of 3.29 (H2 22.3 %, H3 10.9 %), against 1.57 for the 10 uA tones of the tone bench and 1.81 at 40 uA. A Q that rises with the swing, as the lag of the shifted bases makes it, and the y_L cascode of section 1.10 at 3.0 V both act there, and they were not separated. The row is listed in signoff/pending.
 
 1.10 The y_L cascode at 3.0 V
 -----------------------------
@@ -75,23 +75,27 @@ The noise bench (``signoff sim signoff/ifband.toml noise --corner slow --at temp
 1.12 CPU time of the benches
 ----------------------------
 
-Each bench prints its CPU time as cpu_s (the command benches count themselves and their ngspice sessions, the decks their own ngspice process), and ``make test`` prints them as a table after ``signoff run``. The single-bench runs above, on a machine loaded with 8 to 12 runs on 8 cores, gave the figures below.
+Each bench prints its CPU time as cpu_s (the command benches count themselves and their ngspice sessions, the decks their own ngspice process), and ``make test`` prints them as a table after ``signoff run``. One run of ``make test`` on a clean clone (2026-12-22, 8 cores) gave the figures below and took 1934 s in all.
 
 ==========================  ==========================  ==============================
 Bench                       Runs in a sign-off          CPU s a run
 ==========================  ==========================  ==============================
-trim                        20 samples at typ           307 to 531
-hold                        3 corners                   536 (slow, fast) to 980 (typ)
-thd                         3 corners, 20 and 40 uA     455 to 867
-tone                        3 corners                   511 to 751
-noise                       slow, -40 and 85 C          250 to 261
-offset                      40 samples at typ           35 to 137, 2409 for all 40
-idle                        typ                         172
-startup                     3 corners                   9 to 166
-core                        (make core)                 6
+trim                        20 samples at typ           189 to 306
+hold                        3 corners                   565 to 584
+thd                         3 corners, 20 and 40 uA     577 to 763
+tone                        3 corners                   377 to 565
+noise                       slow, -40 and 85 C          287 and 298
+offset                      40 samples at typ           32 to 59
+idle                        typ                         45
+startup                     3 corners                   12 to 37
 ==========================  ==========================  ==============================
 
-The sum is about 320 CPU-minutes, or about 40 minutes on 8 cores, above the plan's 200 CPU-minutes. A trim of about ten .ac sweeps is the common unit, and its cost is the operating point of section 1.7.
+The total was 229.8 CPU-minutes, above the plan's 200. A trim of about ten .ac sweeps is the common unit, and its cost is the operating point of section 1.7.
+
+1.13 Start-up from zero
+-----------------------
+
+In the same CI run signoff noted that an operating point of the startup deck converged only through ngspice's transient fallback (at slow, after gmin and source stepping failed). The deck's transients began with an operating point at a supply of 0 V, where every device is off and the solution is not unique. Both ramps now start with every node at zero (``uic``), which is the state at power-up, and no operating point is solved. ``signoff sim signoff/ifband.toml startup --corner typ,slow,fast`` then read 0 us at each corner in about 5 s of CPU each, and the planted start-up fault still gave no value at typ and slow. At fast (85 C) the cell without its start-up device started by itself within the 10 us ramp, so that corner alone does not catch the fault.
 
 2 Attempts at missed limits
 ===========================
