@@ -8,7 +8,7 @@ SEED   ?= 7
 CONFIG := signoff/ifband.toml
 OUT    := build/signoff/ifband
 
-.PHONY: test pytest signoff cpu pending lock tb trim core model layout datasheet
+.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc model layout datasheet
 
 # ---------------------------------------------------------------
 # regression
@@ -46,6 +46,38 @@ trim:
 
 core:
 	signoff sim $(CONFIG) core --corner typ
+
+# lag, THD and amplitude study of the core, outside CI
+core-study:
+	$(PYTHON) -m benches.core_study
+
+# ---------------------------------------------------------------
+# long runs, outside CI
+# ---------------------------------------------------------------
+CROSSINGS ?= fast_3v0,slow_3v6,ff_wcs,ss_bcs
+BENCHES   ?= startup tone thd
+SAMPLES   ?= 10
+JOBS      ?= 2
+
+# The corners beyond the lock stand in their own configuration outside
+# signoff/, because CI runs every configuration there. thd runs at the
+# binding row's 20 uA alone. signoff sim exits 1 on a missed row as on a
+# failed run, so its status is ignored and the table's count of failed
+# runs sets the target's.
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(BENCHES); do \
+	  case $$bench in thd) at="--at ipeak=2e-5" ;; *) at="" ;; esac; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) $$at -j $(JOBS) \
+	    --out build/crossings/$$bench || true; \
+	done
+	$(PYTHON) -m benches.runs crossings build/crossings $(CROSSINGS) $(BENCHES)
+
+# mismatch samples of the hold bench at typical, seed fixed
+hold-mc:
+	signoff sim $(CONFIG) hold --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS) \
+	  --out build/hold_mc || true
+	$(PYTHON) -m benches.runs hold build/hold_mc
 
 model layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

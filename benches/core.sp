@@ -3,7 +3,7 @@ core bench: splitter and core with bench bias currents
 * core.sp  core operating point, C_node, lag and response
 * ---------------------------------------------------------------
 
-.param if1=4.27u if2=0.854u if3=0.854u if4=0.171u iq=0.5u
+.param if1=4.0u if2=0.8u if3=0.364u if4=0.0727u iq=0.5u
 
 * solver
 * reltol is tightened because the node currents below are nanoamps left
@@ -58,9 +58,9 @@ VYR   yr    0     0.8
 * without them it needs gmin stepping and takes about ten times longer.
 .nodeset v(n1l)=0.577    v(n1r)=0.577    v(n2l)=0.574    v(n2r)=0.574
 + v(ul)=0.628     v(ur)=0.628     v(iq)=1.257     v(xs.a)=0.628
-+ v(xs.sc)=1.271  v(xs.sp)=2.269  v(sh1l)=1.204   v(sh1r)=1.204
-+ v(sh2l)=1.152   v(sh2r)=1.152   v(si2l)=1.216   v(si2r)=1.216
-+ v(si4l)=1.173   v(si4r)=1.173   v(xc.cxl)=1.209 v(xc.cxr)=1.209
++ v(xs.sc)=1.271  v(xs.sp)=2.269  v(sh1l)=1.221   v(sh1r)=1.221
++ v(sh2l)=1.241   v(sh2r)=1.241   v(si2l)=1.216   v(si2r)=1.216
++ v(si4l)=1.173   v(si4r)=1.173   v(xc.cxl)=1.326 v(xc.cxr)=1.326
 + v(xc.ycl)=0.392 v(xc.ycr)=0.392
 
 .control
@@ -76,31 +76,35 @@ print v(n1l) v(n2l) v(n1r) v(n2r) v(ul) v(ur) v(sh1l) v(sh2l) v(xc.cxl) v(xc.ycl
 print i(vyl) i(vyr)
 
 * 128-unit arrays, summed unit by unit
-foreach array xqoutl xqab1l xqab2l xqs2l xqoutr xqab1r xqab2r xqs2r
+foreach array xqoutl xqab1l xqab2l xqoutr xqab1r xqab2r
   let base = 0
   let collector = 0
-  let emitter = 0
   foreach row 0 1 2 3 4 5 6 7
     foreach half 0 1
       foreach unit 0 1 2 3 4 5 6 7
         let base = base + @q.xc.{$array}.xr{$row}.xr{$half}.xu{$unit}.xq.qnpn13g2[ib]
         let collector = collector + @q.xc.{$array}.xr{$row}.xr{$half}.xu{$unit}.xq.qnpn13g2[ic]
-        let emitter = emitter + @q.xc.{$array}.xr{$row}.xr{$half}.xu{$unit}.xq.qnpn13g2[ie]
       end
     end
   end
   let ib_{$array} = base
   let ic_{$array} = collector
+end
+
+* node-1 shift junctions, 8 units
+foreach array xqs1l xqs1r
+  let emitter = 0
+  foreach unit 0 1 2 3 4 5 6 7
+    let emitter = emitter + @q.xc.{$array}.xu{$unit}.xq.qnpn13g2[ie]
+  end
   let ie_{$array} = emitter
 end
 
-* node-1 shift junctions, 16 units
-foreach array xqs1l xqs1r
+* node-2 shift junctions, 4 units
+foreach array xqs2l xqs2r
   let emitter = 0
-  foreach half 0 1
-    foreach unit 0 1 2 3 4 5 6 7
-      let emitter = emitter + @q.xc.{$array}.xr{$half}.xu{$unit}.xq.qnpn13g2[ie]
-    end
+  foreach unit 0 1 2 3
+    let emitter = emitter + @q.xc.{$array}.xu{$unit}.xq.qnpn13g2[ie]
   end
   let ie_{$array} = emitter
 end

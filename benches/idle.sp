@@ -16,6 +16,7 @@ BDVBE  dvbe_design 0           V = {nf_npn13g2}*8.617333e-5*(temper + 273.15)*ln
 .control
 save i(vsup) v(vsup) @rnort[i] v(xdut.xptat.wide_emitter) v(dvbe_design)
 save @n.xdut.xmirror.xmco.nsg13_hv_pmos[vds] @n.xdut.xmirror.xmco.nsg13_hv_pmos[vdss]
+save @n.xdut.xcore.xmcol.nsg13_hv_nmos[vds] @n.xdut.xcore.xmcol.nsg13_hv_nmos[vdss]
 save @n.xdut.xcore.xmcor.nsg13_hv_nmos[vds] @n.xdut.xcore.xmcor.nsg13_hv_nmos[vdss]
 
 tran 100n 20u
@@ -55,10 +56,15 @@ echo "iin_dc_na = $&iin_dc_na"
 * at the actual bias), and vds is PSP's internal drain-source voltage, both
 * with the channel type's sign taken out, so vds - vdss is the margin.
 let mirror_margin = @n.xdut.xmirror.xmco.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xmco.nsg13_hv_pmos[vdss]
+let yl_margin     = @n.xdut.xcore.xmcol.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmcol.nsg13_hv_nmos[vdss]
 let yr_margin     = @n.xdut.xcore.xmcor.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmcor.nsg13_hv_nmos[vdss]
 meas tran vdsat_margin_mirror_v avg mirror_margin from=15u to=20u
+meas tran vdsat_margin_yl_v     avg yl_margin     from=15u to=20u
 meas tran vdsat_margin_yr_v     avg yr_margin     from=15u to=20u
 let vdsat_margin_min_v = vdsat_margin_mirror_v
+if vdsat_margin_yl_v lt vdsat_margin_min_v
+  let vdsat_margin_min_v = vdsat_margin_yl_v
+end
 if vdsat_margin_yr_v lt vdsat_margin_min_v
   let vdsat_margin_min_v = vdsat_margin_yr_v
 end

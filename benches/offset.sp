@@ -25,19 +25,17 @@ BIF1   if1_design  0           V = {(62 + f0code)/76}*v(ip_design)
 .nodeset v(xdut.xptat.pmos_gate)=1.894  v(xdut.xptat.pmos_cascode)=1.588  v(xdut.xptat.nmos_gate)=1.592
 .nodeset v(xdut.xptat.drain_left)=2.719 v(xdut.xptat.drain_right)=2.719   v(xdut.xptat.base)=0.645
 .nodeset v(xdut.xptat.wide_collector)=0.645 v(xdut.xptat.wide_emitter)=0.055
-.nodeset v(xdut.ip)=0.806               v(xdut.vcnh)=2.588                v(xdut.vcnl)=1.889
+.nodeset v(xdut.ip)=0.806               v(xdut.vcnh)=2.588
 .nodeset v(xdut.xdacf.pgate)=1.978      v(xdut.xdacf.pcas)=1.445          v(xdut.xdacf.sum)=0.811
 .nodeset v(xdut.xdacf.ngate)=0.791      v(xdut.xdacf.ncas)=0.973          v(xdut.xdacf.dcas)=1.691
 .nodeset v(xdut.iqref)=0.909            v(xdut.iq)=1.265
 .nodeset v(xdut.n1l)=0.578              v(xdut.n1r)=0.578                 v(xdut.n2l)=0.575
-.nodeset v(xdut.n2r)=0.575              v(xdut.sh1l)=1.206                v(xdut.sh1r)=1.206
-.nodeset v(xdut.sh2l)=1.154             v(xdut.sh2r)=1.154                v(xdut.si2l)=1.221
+.nodeset v(xdut.n2r)=0.575              v(xdut.sh1l)=1.221                v(xdut.sh1r)=1.221
+.nodeset v(xdut.sh2l)=1.241             v(xdut.sh2r)=1.241                v(xdut.si2l)=1.221
 .nodeset v(xdut.si2r)=1.221             v(xdut.si4l)=1.178                v(xdut.si4r)=1.178
-.nodeset v(xdut.xcore.cxl)=1.446        v(xdut.xcore.cxr)=1.446           v(xdut.xcore.ycl)=0.948
-.nodeset v(xdut.xcore.ycr)=0.619        v(xdut.yl)=1.164
 .nodeset v(iin)=0.632                   v(xdut.ur)=0.632                  v(xdut.xsplit.a)=0.632
 .nodeset v(xdut.xsplit.sc)=1.499        v(xdut.xsplit.sp)=2.238
-.nodeset v(xdut.xmirror.pa)=2.369       v(xdut.xmirror.pb)=2.369          v(iout)=0.628
+.nodeset v(iout)=0.628
 
 .control
 save i(vout) v(dvbe_design) v(ip_design) v(if1_design)

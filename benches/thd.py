@@ -46,6 +46,9 @@ VCE = {
     "PTAT VCNH stack top": ("xdut.xptat.high_stack", "xdut.xptat.high_middle"),
     "PTAT VCNH stack bottom": ("xdut.xptat.high_middle", ""),
     "PTAT VCNL diode": ("xdut.xptat.low_stack", ""),
+    "PTAT VCNL sink stack": ("xdut.xptat.sink_stack", ""),
+    "servo sense L": ("xdut.xservo.csl", "xdut.xservo.sel"),
+    "servo sense R": ("xdut.xservo.csr", "xdut.xservo.ser"),
 }
 
 

@@ -97,7 +97,134 @@ The total was 229.8 CPU-minutes, above the plan's 200. A trim of about ten .ac s
 
 In the same CI run signoff noted that an operating point of the startup deck converged only through ngspice's transient fallback (at slow, after gmin and source stepping failed). The deck's transients began with an operating point at a supply of 0 V, where every device is off and the solution is not unique. Both ramps now start with every node at zero (``uic``), which is the state at power-up, and no operating point is solved. ``signoff sim signoff/ifband.toml startup --corner typ,slow,fast`` then read 0 us at each corner in about 5 s of CPU each, and the planted start-up fault still gave no value at typ and slow. At fast (85 C) the cell without its start-up device started by itself within the 10 us ramp, so that corner alone does not catch the fault.
 
+1.14 Lag of the shifted bases
+-----------------------------
+
+The first cut carried 128 units on the node-2 cross device and on its shift junction, for the offset, and the core bench read a lag of 0.116 rad on that base alone (0.125 rad in all against the budget of 0.015 rad). If3 and If4 had been raised 2.3 times to hold Q at 10, so Q was the difference of two large terms and rose with the swing.
+
+Fix. The node-1 cross devices and their shift junctions now carry 8 units each and the node-2 pairs 4 each, because the node-2 base lags more for each unit. Each input device is one unit against an 8-unit shift junction, which keeps the input loops' count (1 x 128 = 16 x 8) and halves their lag. The cross devices' VCNH cascodes were widened from 4 to 20 um, since at a 40 uA tone the cross currents peak near 100 uA and the narrow cascode pulled the collectors into saturation. If3 and If4 are back at 0.91 of the design relations (If1/11 and If1/55 at Q code 6), and the f0 DAC's input diode went from 76 to 81 units for the smaller C_node. The offset that the fewer node-2 units would cost is held by the servo of section 1.16.
+
+The core bench (``signoff sim signoff/ifband.toml core --corner typ,slow,fast``) then read the figures below.
+
+=======  =========  =====  ===============  ===============  ===============
+Corner   f0 (MHz)   Q      node-1 lag       node-2 lag       sum (rad)
+=======  =========  =====  ===============  ===============  ===============
+typ      1.990      9.75   0.0051           0.0046           0.0097
+slow     2.342      9.87   0.0052           0.0048           0.0100
+fast     1.843      10.12  0.0047           0.0040           0.0087
+=======  =========  =====  ===============  ===============  ===============
+
+C_node fell to 11.95 pF on node 1 and 11.50 pF on node 2, and the bench's CPU time from 4.6 to 1.9 s. The bench runs with fixed bias currents, so f0 follows the corner's C_node here and is trimmed in the filter.
+
+The design study ``make core-study`` (benches/core_study.py) runs the same splitter and core with other unit rows on the four shifted bases and a 20 uA tone at each variant's own f0. Its curve of THD against the sum of the lags is listed below (the node-1 and node-2 rows are the units of each cross device and of its junction).
+
+========  ========  ========  ======  ==========  =======
+node 1    node 2    f0 (MHz)  Q       sum (rad)   THD (%)
+========  ========  ========  ======  ==========  =======
+1         1         1.984     10.06   0.0039      0.53
+4         4         1.990     9.62    0.0077      0.39
+8         4         1.990     9.83    0.0097      0.40
+8         8         1.988     10.03   0.0126      0.41
+16        16        1.981     11.29   0.0222      0.47
+16        128       1.900     69.8    0.1005      2.63
+========  ========  ========  ======  ==========  =======
+
+Below 0.015 rad the core's THD stays at a floor near 0.4 %, which the lag does not set, and it rises from about 0.02 rad. With one unit the current density raises it again. With If3 at the design relation, the first cut's counts give Q = 70, which is the lag that the first cut's larger If3 had hidden.
+
+
+1.15 Amplitude and the off-peak response
+----------------------------------------
+
+With the lag in budget the core's THD at f0 is 0.40 % at 20 uA, but the response off the peak still moves with amplitude. ``make core-study`` drives the product core with tones at f0 and 5 % either side and reads the gain and THD at each amplitude.
+
+==========  ==============  ==============  ==============  ==============
+Tone        5 uA            10 uA           20 uA           40 uA
+==========  ==============  ==============  ==============  ==============
+f0 - 5 %    1.470, 0.17 %   1.908, 0.34 %   2.699, 0.51 %   2.218, 1.54 %
+f0          1.974, 0.26 %   1.978, 0.37 %   1.791, 0.40 %   1.513, 0.63 %
+f0 + 5 %    1.283, 0.20 %   1.209, 0.35 %   1.103, 0.46 %   0.986, 0.60 %
+==========  ==============  ==============  ==============  ==============
+
+The resonance moves down and sharpens as the swing grows. The same study with the npn13G2 junction capacitances scaled to 1 % (the HBT section's own vbic_cje, vbic_cjc and vbic_cjcp) reads 1.400, 1.475, 1.557 and 1.513 at f0 - 5 %, so the junctions cause it. Runs of the same core outside the project's benches (an ngspice scratch deck with the kit's HBT section copied and one scale changed, not kept) separated them: with the base-collector scale (vbic_cjc, which also scales CJEP) at 1 % the gain at f0 - 5 % went from 1.39 at 5 uA to 1.51 at 20 uA, and with the base-emitter scale at 1 % from 1.50 to 2.98. The base-collector capacitance is therefore the cause. The class-AB sinks are the likely carriers: each 128-unit sink has its base on one half's capacitor node and its collector on the other's, so about 0.13 pF bridges L and R. A capacitance between two log-domain nodes carries C d(V1L - V1R)/dt = C Vt d ln(X1L/X1R)/dt, whose weight in the current domain grows with X1L/X1R as one side falls to its class-AB minimum, while the grounded capacitance does not. The split between the sinks and the other base-collector capacitances was not measured.
+
+Other causes were ruled out on the same scratch deck at f0 - 5 %. A behavioural splitter (u_L and u_R computed from the tone) gave the same rise, as did a cross-device cascode five times wider, 2 units instead of 8 and 4 on the shifted bases, and an If4 shift with a quarter of the lag. With the base currents cut 100 times the rise was larger (1.42 to 7.45), so the base currents' damping hides part of it. A first try at cascoding the class-AB sinks (an sg13_hv NMOS between each sink's collector and the opposite node, gate at a fixed 1.0 V) starved the sinks at the swing's peaks and lowered the gain at f0 from 1.53 to 1.18 at 20 uA, so it was dropped. The thd row at f0 does not see this effect, but the function ratio and any two-tone test do.
+
+
+1.16 Output offset and the DC servo
+-----------------------------------
+
+A ratio error between a node-2 cross device and its shift junction reaches IOUT at about If1 times itself, and the kit gives each npn13G2 instance its own 10 % Is error. The lag of section 1.14 allows about 8 units on such a base and the offset row wants 64 or more, so the units alone cannot meet both. A DC servo (spice/ifband_servo.spice) was added instead. Two 128-unit sense arrays share the output devices' bases, each with its own emitter resistor that scales the copy to y/4, and alike PMOS mirrors compare the copies on a 2 pF integrating node. A second pole at 240 kHz follows, and a PMOS pair with 0.5 MOhm of source degeneration steers up to 0.85 uA between N2L and N2R. Two matched sinks return the pair's tails, so only a difference enters the node-2 capacitors. The servo is biased by a new I_0/10 output of the f0 DAC.
+
+The servo deck (``signoff sim signoff/ifband.toml servo --corner typ,slow,fast``, on the core of section 1.14 with the output path of section 1.17) read the loop figures below. The passband change compares the gain with the loop running and with its filter node held by 1 F.
+
+======  =============  ===========  =================  ========================  ============
+Corner  unity gain     margin       passband change    error after a 300 nA      1 % settling
+======  =============  ===========  =================  ========================  ============
+typ     12.9 kHz       81.9 deg     0.048 %            4.4 nA                    48 us
+slow    8.5 kHz        83.2 deg     0.008 %            5.0 nA                    75 us
+fast    19.9 kHz       79.9 deg     0.060 %            3.9 nA                    30 us
+======  =============  ===========  =================  ========================  ============
+
+The offset deck on 40 samples at typ (``signoff sim signoff/ifband.toml offset --corner typ --samples 40 --seed 1``) read the figures below.
+
+============================================  ===========  ==========  ==================
+Design                                        mean (nA)    sigma       3-sigma bounds
+============================================  ===========  ==========  ==================
+first cut, 128-unit node-2 pairs, no servo    30.4         187.4       -531.7, +592.4
+first cut with the servo                      4.9          95.8        -282.7, +292.4
+8- and 4-unit shifted bases with the servo    17.0         93.1        -262.4, +296.3
+============================================  ===========  ==========  ==================
+
+The seed-1 draw differs from the draw of the CI run of section 1.8 (sigma 139.7 nA), and adding instances changes which draw each device gets, so the rows compare designs, not single dies. The remaining sigma is the output devices and the sense arrays (about 60 nA each), the output mirror (about 49 nA) and the servo's mirrors and resistors (about 25 nA), about 100 nA in all by hand. The servo adds 0.022 mW at typ. At fast the macro now draws 0.443 mW (``signoff sim signoff/ifband.toml idle --corner fast``) against 0.5 mW.
+
+
+1.17 Output path
+----------------
+
+The first cut mirrored y_L through a stack of two PMOS diodes and sank y_R through a cascode whose gate bias assumed IOUT two VBE up. At 3.0 V the stack pulled YL below the y_L cascode's source (section 1.10), the y_R cascode sat in its linear region (-0.375 V of VDS - VDSAT), and y_L reached IOUT through a mirror that y_R did not pass, so the two class-AB halves stopped cancelling at 2 f0 (H2 7.17 % at IOUT against 0.16 % in the core).
+
+Fix. The mirror is one PMOS diode and its copy (13/2.2 um, W/L near 6 for a VSG near 1.5 V at a 60 uA peak, 29 um2 for about 1 % matching), with a short output cascode whose gate sits three PMOS diodes below VDD. A standing 2 uA bias in the mirror and a buffered gate were both simulated and neither lowered H2 (0.71 % and 0.67 %), so neither was kept. Both core output cascodes are 40/0.5 um, so their VGS rises only 0.13 V at a 60 uA peak and y_L and y_R see the same source pole. VCNL is now made by a replica of an output cascode standing on a VBE, less a 0.19 V drop, so the y_R cascode tracks IOUT's VBE and the MOS corner together, and a 2 pF cmim decouples it.
+
+The output deck (``signoff sim signoff/ifband.toml output --corner typ``, bench bias currents, 20 uA tone) read H2 0.41 % and H3 0.42 % at IOUT against 0.27 % and 0.55 % in the core's y_L - y_R, both with a gain of 2.31, and the y_R cascode's margin at 0.069 V. The idle deck read the smallest output-cascode margin as 0.069 V at typ and fast, and 0.056 to 0.082 V at -40 and 85 C and at 3.0 and 3.6 V on slow and fast in runs of the output path on the first-cut core. An 80-sample run of the mirror alone with the kit's MOS mismatch gave 49.4 nA sigma at the output. The path adds about 0.7 uA.
+
+
+1.18 Crossings and mismatch of the hold bench
+---------------------------------------------
+
+``make crossings`` runs the startup, tone and thd benches at four corners beyond the lock's three, declared in benches/crossings.toml: ff at 85 C and 3.0 V (fast_3v0), ss at -40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). One run of it on the design of sections 1.14 to 1.17 printed the table below.
+
+=========  ===========  ==============  ========  =======  =======  =========
+Crossing   start (us)   function (dB)   THD (%)   H2 (%)   H3 (%)   VCE (V)
+=========  ===========  ==============  ========  =======  =======  =========
+fast_3v0   0            24.70           0.82      0.56     0.47     1.080
+slow_3v6   0            23.78           0.73      0.49     0.38     1.055
+ff_wcs     0            22.80           0.59      0.41     0.32     1.054
+ss_bcs     0            28.53           1.74      0.92     1.08     1.039
+=========  ===========  ==============  ========  =======  =======  =========
+
+Every crossing meets its rows except thd at ss_bcs (1.74 % at 20 uA). There the trim ended on F0CODE 11 and QCODE 7, and the tone bench read an in-band gain of 3.37 against 1.8 to 2.3 at the other crossings, so the output swings about 50 % further at the same input. The cause of the higher gain was not found in this cut. The case is listed in signoff/pending under ifband_crossings.
+
+``make hold-mc`` runs the hold bench on the nominal die and 10 mismatch samples at typ (seed 1). Each die was trimmed at 27 C and 3.3 V (F0CODE 23 to 33, QCODE 1 to 9) and held f0 within 0.41 to 1.27 % (mean 1.00 %, sigma 0.26 %) and Q within 4.29 to 9.81 % (mean 6.92 %) from -40 to 85 C and 3.0 to 3.6 V, against 3 % and 15 %. The worst f0 sits at 85 C and 3.0 V on most dies. The DAC mirrors carry 42 to 148 nA a unit and are long strong-inversion devices, not resistor-degenerated as the plan's rule asks, and this run is the measurement of what that costs: the drift of the trimmed f0 with temperature stays within half of the row on every sample.
+
+
 2 Attempts at missed limits
 ===========================
 
-The rows offset, thd, f0_trimmed and q_trimmed were measured and missed in this cut (sections 1.8 to 1.10). No attempt at any of them has been made yet, so none is recorded here. Each is listed in signoff/pending with its figure and cause.
+The first cut missed the rows offset, thd, f0_trimmed and q_trimmed (sections 1.8 to 1.10). The attempts below were made in this order, each measured by the command given.
+
+2.1 thd
+-------
+
+Attempt 1. The lag of the shifted bases was brought into budget (section 1.14), with If3 and If4 back near the design relations and the servo of section 1.16 in. ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 8.05 % at 20 uA (H2 7.88 %, H3 0.59 %) with an in-band gain of 1.03, so the output path still dominated, although the core alone was at 0.40 %.
+
+Attempt 2. The output path of section 1.17 was added. The same command read 0.74 % (H2 0.49 %, H3 0.42 %) with a gain of 2.15, and ``signoff run signoff/ifband.toml`` read 0.74 % at slow and 0.80 % at fast, so the row is met. The stretch row at 40 uA read 0.86, 0.80 and 0.96 %. At the ss_bcs crossing the row is still missed (section 1.18), and no attempt has been made there yet.
+
+2.2 offset
+----------
+
+Attempt 1. The DC servo of section 1.16. On 40 samples with seed 1 the 3-sigma bounds went from -531.7 and +592.4 nA (first cut, no servo) to -262.4 and +296.3 nA with the new core, and ``signoff run`` read -313.4 and +339.1 nA on its own draw. The row is met.
+
+2.3 f0_trimmed and q_trimmed
+----------------------------
+
+Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.0 V. ``signoff run signoff/ifband.toml`` then held f0 within 0.67, 1.20 and 0.69 % and Q within 6.60, 11.71 and 4.66 % at typ, slow and fast (trimmed at 27 C and 3.3 V to F0CODE 26, 43 and 11). Both rows are met on the schematic. f0_trimmed is to be judged again on the extracted core once the core is drawn.

@@ -15,6 +15,14 @@
 XQ  C B E VSS npn13G2 Nx=1 selft=0  ; a few mK of self-heating below 0.5 uA, and the thermal node is slow and stalls at zero current
 .ends ifband_core_unit
 
+* 4 units
+.subckt ifband_core_row4 C B E VSS
+XU0  C B E VSS ifband_core_unit
+XU1  C B E VSS ifband_core_unit
+XU2  C B E VSS ifband_core_unit
+XU3  C B E VSS ifband_core_unit
+.ends ifband_core_row4
+
 * 8 units
 .subckt ifband_core_row8 C B E VSS
 XU0  C B E VSS ifband_core_unit
@@ -58,26 +66,26 @@ XQab1L    N1R   N1L   VSS  VSS  ifband_core_row128  ; sink of node 1R, shares th
 XQab2L    N2R   N2L   VSS  VSS  ifband_core_row128  ; sink of node 2R, 128 like every base on a capacitor node
 
 * node-1 cross device and its shift
-XQx1L     cxL   SH1L  N1L  VSS  ifband_core_row16   ; If1 e^(V2L-V1L), 16 for node-1 devices
-XQs1L     SH1L  SH1L  N2L  VSS  ifband_core_row16   ; returned on node 2L, matches its cross device
+* Units on a shifted base are few, since each lags its state by
+* (C_base/C_node)(If1/I_shift) and the lag turns into distortion.
+XQx1L     cxL   SH1L  N1L  VSS  ifband_core_row8    ; If1 e^(V2L-V1L), 8 keeps this base's lag near 5 mrad
+XQs1L     SH1L  SH1L  N2L  VSS  ifband_core_row8    ; returned on node 2L, matches its cross device
 
 * node-2 cross device and its shift
-XQx2L     cxL   SH2L  N2L  VSS  ifband_core_row128  ; If1 e^(V1R-V2L), 128 because node 2 sets the output offset
-XQs2L     SH2L  SH2L  N1R  VSS  ifband_core_row128  ; returned on node 1R, matches its cross device
+XQx2L     cxL   SH2L  N2L  VSS  ifband_core_row4    ; If1 e^(V1R-V2L), 4: this base lags more a unit; the servo holds the offset
+XQs2L     SH2L  SH2L  N1R  VSS  ifband_core_row4    ; returned on node 1R, matches its cross device
 
 * If2 input device and its shift on u_L
-XQi2L_0   cxL   SI2L  N1L  VSS  ifband_core_unit    ; 2 units against the 16-unit splitter, 2 x 128 = 16 x 16 in the loop
-XQi2L_1   cxL   SI2L  N1L  VSS  ifband_core_unit
-XQt2L     SI2L  SI2L  UL   VSS  ifband_core_row16   ; 16 like the splitter diode
+XQi2L     cxL   SI2L  N1L  VSS  ifband_core_unit    ; 1 unit against the 16-unit splitter, 1 x 128 = 16 x 8 in the loop
+XQt2L     SI2L  SI2L  UL   VSS  ifband_core_row8
 
 * If4 input device and its shift on u_R
-XQi4L_0   cxL   SI4L  N2L  VSS  ifband_core_unit    ; 2 units against the 16-unit splitter, 2 x 128 = 16 x 16 in the loop
-XQi4L_1   cxL   SI4L  N2L  VSS  ifband_core_unit
-XQt4L     SI4L  SI4L  UR   VSS  ifband_core_row16   ; 16 like the splitter diode
+XQi4L     cxL   SI4L  N2L  VSS  ifband_core_unit    ; 1 unit against the 16-unit splitter, 1 x 128 = 16 x 8 in the loop
+XQt4L     SI4L  SI4L  UR   VSS  ifband_core_row8
 
 * cascodes, VCE of every npn13G2 below 1.2 V
-XMcxL     VDD   VCNH  cxL  VSS  sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u  pd=9u
-XMcoL     YL    VCNL  ycL  VSS  sg13_hv_nmos w=8u l=1u ng=1 as=4p ad=4p ps=17u pd=17u
+XMcxL     VDD   VCNH  cxL  VSS  sg13_hv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; wide, so the cross devices stay out of saturation at 100 uA class-AB peaks
+XMcoL     YL    VCNL  ycL  VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; wide and short, so VGS rises only 0.13 V up to a 60 uA peak
 
 * state capacitors, 10 pF cmim
 XC1L      N1L   VSS   cap_cmim w=81.65u l=81.65u
@@ -93,26 +101,24 @@ XQab1R    N1L   N1R   VSS  VSS  ifband_core_row128  ; sink of node 1L, shares th
 XQab2R    N2L   N2R   VSS  VSS  ifband_core_row128  ; sink of node 2L, 128 like every base on a capacitor node
 
 * node-1 cross device and its shift
-XQx1R     cxR   SH1R  N1R  VSS  ifband_core_row16   ; If1 e^(V2R-V1R), 16 for node-1 devices
-XQs1R     SH1R  SH1R  N2R  VSS  ifband_core_row16   ; returned on node 2R, matches its cross device
+XQx1R     cxR   SH1R  N1R  VSS  ifband_core_row8    ; If1 e^(V2R-V1R), 8 keeps this base's lag near 5 mrad
+XQs1R     SH1R  SH1R  N2R  VSS  ifband_core_row8    ; returned on node 2R, matches its cross device
 
 * node-2 cross device and its shift
-XQx2R     cxR   SH2R  N2R  VSS  ifband_core_row128  ; If1 e^(V1L-V2R), 128 because node 2 sets the output offset
-XQs2R     SH2R  SH2R  N1L  VSS  ifband_core_row128  ; returned on node 1L, matches its cross device
+XQx2R     cxR   SH2R  N2R  VSS  ifband_core_row4    ; If1 e^(V1L-V2R), 4: this base lags more a unit; the servo holds the offset
+XQs2R     SH2R  SH2R  N1L  VSS  ifband_core_row4    ; returned on node 1L, matches its cross device
 
 * If2 input device and its shift on u_R
-XQi2R_0   cxR   SI2R  N1R  VSS  ifband_core_unit    ; 2 units against the 16-unit splitter, 2 x 128 = 16 x 16 in the loop
-XQi2R_1   cxR   SI2R  N1R  VSS  ifband_core_unit
-XQt2R     SI2R  SI2R  UR   VSS  ifband_core_row16   ; 16 like the splitter diode
+XQi2R     cxR   SI2R  N1R  VSS  ifband_core_unit    ; 1 unit against the 16-unit splitter, 1 x 128 = 16 x 8 in the loop
+XQt2R     SI2R  SI2R  UR   VSS  ifband_core_row8
 
 * If4 input device and its shift on u_L
-XQi4R_0   cxR   SI4R  N2R  VSS  ifband_core_unit    ; 2 units against the 16-unit splitter, 2 x 128 = 16 x 16 in the loop
-XQi4R_1   cxR   SI4R  N2R  VSS  ifband_core_unit
-XQt4R     SI4R  SI4R  UL   VSS  ifband_core_row16   ; 16 like the splitter diode
+XQi4R     cxR   SI4R  N2R  VSS  ifband_core_unit    ; 1 unit against the 16-unit splitter, 1 x 128 = 16 x 8 in the loop
+XQt4R     SI4R  SI4R  UL   VSS  ifband_core_row8
 
 * cascodes, VCE of every npn13G2 below 1.2 V
-XMcxR     VDD   VCNH  cxR  VSS  sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u  pd=9u
-XMcoR     YR    VCNL  ycR  VSS  sg13_hv_nmos w=8u l=1u ng=1 as=4p ad=4p ps=17u pd=17u
+XMcxR     VDD   VCNH  cxR  VSS  sg13_hv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XMcoR     YR    VCNL  ycR  VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; matches XMcoL, so y_L and y_R see the same source pole
 
 * state capacitors, 10 pF cmim
 XC1R      N1R   VSS   cap_cmim w=81.65u l=81.65u

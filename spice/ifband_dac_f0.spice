@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------
 
 .subckt ifband_dac_f0 VDD VSS IP F0C5 F0C4 F0C3 F0C2 F0C1 F0C0 VCNH
-+ IF1A IF1B IF1C IF1D IF1KA IF1KB IF1KC IF1KD IF2A IF2B IF2KA IF2KB IQ IQREF
++ IF1A IF1B IF1C IF1D IF1KA IF1KB IF1KC IF1KD IF2A IF2B IF2KA IF2KB IQ IQREF ISV
 
 * VCNH is not used: the DAC makes its own cascode biases from I_P.
 
@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------
 
 * input and units
-XMIN      IP     IP     VSS    VSS  sg13_hv_nmos w=38u    l=20u   ng=76  as=7.35p    ad=7.22p    ps=68.2u    pd=66.8u  ; 76 units, so code 26 gives I_0 = 88/76 I_P = 4.27 uA for C_node
+XMIN      IP     IP     VSS    VSS  sg13_hv_nmos w=40.5u  l=20u   ng=81  as=7.73p    ad=7.6p     ps=71.7u    pd=70.3u  ; 81 units, so code 26 gives I_0 = 88/81 I_P = 4.0 uA for C_node
 XMU62     unit62 IP     VSS    VSS  sg13_hv_nmos w=31u    l=20u   ng=62  as=6.04p    ad=5.89p    ps=56.2u    pd=54.6u  ; fixed part
 XMU5      unit5  IP     VSS    VSS  sg13_hv_nmos w=16u    l=20u   ng=32  as=3.19p    ad=3.04p    ps=29.76u   pd=28.16u
 XMU4      unit4  IP     VSS    VSS  sg13_hv_nmos w=8u     l=20u   ng=16  as=1.67p    ad=1.52p    ps=15.68u   pd=14.08u
@@ -125,6 +125,11 @@ XRN2a     sn2a   VSS    VSS    rppd w=0.5u l=212.4u
 XMNC2b    IF2KB  ncas   cn2b   VSS  sg13_hv_nmos w=16u    l=1u    ng=3   as=3.84p    ad=3.84p    ps=22.773u  pd=22.773u
 XMN2b     cn2b   ngate  sn2b   VSS  sg13_hv_nmos w=6u     l=4u    ng=1   as=2.04p    ad=2.04p    ps=12.68u   pd=12.68u
 XRN2b     sn2b   VSS    VSS    rppd w=0.5u l=212.4u
+
+* ISV sink
+XMNCsv    ISV    ncas   cnsv   VSS  sg13_hv_nmos w=8u     l=1u    ng=2   as=1.92p    ad=1.92p    ps=11.39u   pd=11.39u  ; I_0/10, the servo's reference
+XMNsv     cnsv   ngate  snsv   VSS  sg13_hv_nmos w=3u     l=4u    ng=1   as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u
+XRNsv     snsv   VSS    VSS    rppd w=0.5u l=424.8u
 
 * ---------------------------------------------------------------
 * Cascode biases

@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------
 
 * input and units
-XMIN      IQREF  IQREF  VSS    VSS  sg13_hv_nmos w=20u    l=20u   ng=20  as=3.95p    ad=3.8p     ps=28.9u    pd=27.6u  ; 20 units, so If3 = I_0/5 at code 6 (the lag doubles If3)
+XMIN      IQREF  IQREF  VSS    VSS  sg13_hv_nmos w=44u    l=20u   ng=44  as=8.26p    ad=8.36p    ps=60.4u    pd=60.7u  ; 44 units, so If3 = I_0/11 at code 6, 0.91 of If1/Q for the base currents' damping
 XMU14     unit14 IQREF  VSS    VSS  sg13_hv_nmos w=14u    l=20u   ng=14  as=2.96p    ad=2.66p    ps=21.92u   pd=19.32u  ; fixed part
 XMU3      unit3  IQREF  VSS    VSS  sg13_hv_nmos w=8u     l=20u   ng=8   as=1.82p    ad=1.52p    ps=13.64u   pd=11.04u
 XMU2      unit2  IQREF  VSS    VSS  sg13_hv_nmos w=4u     l=20u   ng=4   as=1.06p    ad=0.76p    ps=8.12u    pd=5.52u

@@ -141,11 +141,21 @@ XQH1   high_stack    high_stack    high_middle   VSS npn13G2 Nx=1 selft=0  ; a b
 XQH2   high_middle   high_middle   VSS           VSS npn13G2 Nx=1 selft=0
 
 * low cascode bias
+* VCNL is a replica of an output cascode standing on a VBE, less the drop
+* of XRL, so the output cascodes keep their margin under IOUT's VBE over
+* temperature and the MOS corner alike.
 XRP5   VDD           source_low    VSS rppd w=0.5u l=320u
-XMP5    VCNL          pmos_gate     source_low    VDD  sg13_hv_pmos w=1u   l=4u  ng=1 as=0.40p ad=0.40p ps=2.8u pd=2.8u
-XMN4    VCNL          VCNL          low_source    VSS  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.20p ad=0.20p ps=1.8u pd=1.8u
-XRL    low_source    low_stack     VSS rppd w=0.5u l=490u
-XQL1   low_stack     low_stack     VSS           VSS npn13G2 Nx=1 selft=0
+XMP5    low_top       pmos_gate     source_low    VDD  sg13_hv_pmos w=1u   l=4u  ng=1 as=0.40p ad=0.40p ps=2.8u pd=2.8u
+XMN4    low_top       low_top       low_stack     VSS  sg13_hv_nmos w=2.8u l=0.5u ng=1 as=1.12p ad=1.12p ps=6.4u pd=6.4u  ; XMcoL at its rest current density, a third of XMP5's current
+XQL1A  low_stack     low_stack     VSS           VSS npn13G2 Nx=1 selft=0  ; two units, near the density of the next stage's input diode
+XQL1B  low_stack     low_stack     VSS           VSS npn13G2 Nx=1 selft=0
+XRL    low_top       VCNL          VSS rppd w=0.5u l=615u  ; 0.19 V drop sets about 0.07 V of VDS - VDSAT on XMcoR
+XMN5    VCNL          low_top       sink_stack    VSS  sg13_hv_nmos w=5.6u l=0.5u ng=1 as=2.24p ad=2.24p ps=12u  pd=12u   ; twice XMN4, so XRL carries two thirds
+XQL3A  sink_stack    sink_stack    VSS           VSS npn13G2 Nx=1 selft=0
+XQL3B  sink_stack    sink_stack    VSS           VSS npn13G2 Nx=1 selft=0
+XQL3C  sink_stack    sink_stack    VSS           VSS npn13G2 Nx=1 selft=0
+XQL3D  sink_stack    sink_stack    VSS           VSS npn13G2 Nx=1 selft=0
+XCL    VCNL          VSS           cap_cmim w=36.5u l=36.5u  ; 2 pF, because VCNL is a 0.5 MOhm node and the output cascodes couple YL's swing into it
 
 * start-up
 * XMS2 holds sense low while VCNH is still down, so XMS1 feeds the cascode gate.

@@ -15,7 +15,7 @@ from pathlib import Path
 from benches.filter import ROOT, Corner, open_die, print_trim
 from trim.runner import trim
 
-CELLS = ["ifband_splitter", "ifband_core", "ifband_ptat", "ifband_dac_f0", "ifband_dac_q", "ifband_mirror"]
+CELLS = ["ifband_splitter", "ifband_core", "ifband_ptat", "ifband_dac_f0", "ifband_dac_q", "ifband_mirror", "ifband_servo"]
 
 # typical sections of the kit's corner libraries, with mismatch
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),

@@ -15,39 +15,39 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter.
+The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz).
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IIN | current in | signal input at one VBE; no DC may be drawn from it |
-| IOUT | current out | y_L − y_R into the next stage's input at one VBE |
+| IIN | current in | signal input at one VBE (0.631 V at typ, 0.729 V at slow, 0.541 V at fast), 3.10 kΩ at typ (2.83 to 3.35 kΩ over the corners); no DC may be drawn from it |
+| IOUT | current out | y_L − y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.34 MΩ at typ (0.14 to 0.82 MΩ) against 2.6 to 4.1 kΩ of that input |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
 ## 3 Status and results
 
-The project is at its first cut. The whole filter (PTAT, both DACs, splitter, core and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The table below gives each row and where it stands. Every figure is from the schematic with the kit's models, in one run of `make test` on a clean clone (2026-12-22, 1934 s on 8 cores, SIGNOFF OPEN), except the startup row, which comes from `signoff sim signoff/ifband.toml startup --corner typ,slow,fast` after that deck was made to start from zero. Rows that are missed stand in signoff/pending with their figures.
+The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The table below gives each row and where it stands. Every figure is from the schematic with the kit's models, in one run of `make test` on a clean clone (2026-12-23, SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an extracted layout. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Bench, corners | Status |
 |---|---|---|---|---|
-| function_typ | at least 18 dB | 21.67 dB, trimmed to F0CODE 24, QCODE 6 | tone, typ | met |
-| function | 18 dB at every corner | 23.45 dB at slow (F0CODE 44, QCODE 2), 25.12 dB at fast (F0CODE 9, QCODE 6) | tone, slow and fast | met |
+| function_typ | at least 18 dB | 24.26 dB, trimmed to F0CODE 26, QCODE 5 | tone, typ | met |
+| function | 18 dB at every corner | 24.83 dB at slow (F0CODE 43, QCODE 5), 24.73 dB at fast (F0CODE 11, QCODE 6) | tone, slow and fast | met |
 | startup | at most 20 us after the ramp | 0 us at typ, slow and fast | startup, each corner | met |
-| trim_f0_residual | 1.5 % | worst 0.58 % of 20 dies (F0CODE 22 to 27) | trim, typ, 20 samples | met |
-| trim_q_residual | 10 % | worst 5.18 % of 20 dies (QCODE 4 to 8) | trim, typ, 20 samples | met |
-| f0_trimmed | 3 % | 3.42 % at typ (85 C, 3.0 V), 2.54 % at slow, 0.79 % at fast | hold, each corner | missed |
-| q_trimmed | 15 % | 27.4 % at typ (85 C, 3.0 V), 48.3 % at slow (−40 C, 3.6 V), 9.4 % at fast | hold, each corner | missed |
-| offset | ±400 nA, 3 sigma | −424.1 and +414.5 nA | offset, typ, 40 samples | missed |
-| thd | 1 % at 20 uA | 7.48 % at typ, 25.8 % at slow, 6.13 % at fast | thd, each corner | missed |
-| vce_max | 1.2 V | 1.036 V at typ, 0.985 V at slow, 1.049 V at fast | thd, each corner | met |
-| dynamic_range | at least 56 dB | 61.14 dB at 85 C, 63.35 dB at −40 C (trimmed at 27 C and 3.3 V to F0CODE 43, QCODE 4) | noise, slow | met |
-| power | 0.5 mW | 0.317 mW (95.9 uA at 3.3 V) | idle, typ | met |
+| trim_f0_residual | 1.5 % | worst 0.48 % of 20 dies | trim, typ, 20 samples | met |
+| trim_q_residual | 10 % | worst 2.14 % of 20 dies | trim, typ, 20 samples | met |
+| f0_trimmed | 3 % | 0.67 % at typ, 1.20 % at slow, 0.69 % at fast | hold, each corner | met on the schematic core |
+| q_trimmed | 15 % | 6.60 % at typ, 11.71 % at slow, 4.66 % at fast | hold, each corner | met |
+| offset | ±400 nA, 3 sigma | −313.4 and +339.1 nA | offset, typ, 40 samples | met |
+| thd | 1 % at 20 uA | 0.74 % at typ, 0.74 % at slow, 0.80 % at fast | thd, each corner | met |
+| vce_max | 1.2 V | 1.066 V at typ, 1.016 V at slow, 1.088 V at fast | thd, each corner | met |
+| dynamic_range | at least 56 dB | 61.66 dB at 85 C, 63.84 dB at −40 C (trimmed at 27 C and 3.3 V to F0CODE 43, QCODE 3) | noise, slow | met |
+| power | 0.5 mW | 0.311 mW (94.3 uA at 3.3 V) | idle, typ | met |
 | model_f0 | 1 % | no model yet | | not built |
-| thd_40ua (stretch) | 1 % at 40 uA | 9.93 % at typ, 14.8 % at slow, 8.95 % at fast | thd, each corner | missed |
-| dynamic_range_62 (stretch) | at least 62 dB | 61.14 dB at 85 C, 63.35 dB at −40 C | noise, slow | missed at 85 C |
+| thd_40ua (stretch) | 1 % at 40 uA | 0.86 % at typ, 0.80 % at slow, 0.96 % at fast | thd, each corner | met |
+| dynamic_range_62 (stretch) | at least 62 dB | 61.66 dB at 85 C, 63.84 dB at −40 C | noise, slow | missed at 85 C |
 
-The causes of the missed rows are in doc/design_notes.rst. THD comes mostly from the output path (H2 7.2 % at typ) and from the lag of the core's shifted bases, whose sum the core bench reads as 0.125 rad against a budget of 0.015 rad. The held f0 and Q move with the supply because the y_L cascode leaves saturation at 3.0 V. The offset spread is larger than the plan's budget. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
+The specification judges f0_trimmed on the extracted core, and the core is not drawn yet, so that row stands on the schematic for now. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs, and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
 
 ## 4 Commands
 
@@ -58,7 +58,9 @@ The two commands below run the filter and the regression.
 | `make tb CORNER=slow TEMP=-40` | the tone bench of the whole filter at one corner, through `signoff sim` |
 | `make test` | the trim tool's and the benches' tests (pytest), then `signoff run signoff/ifband.toml`, a table of each bench's CPU time, and signoff/pending |
 
-`make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench (operating point, C_node, the lag of each shifted base and the untrimmed response).
+`make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
+
+Two long runs stay outside CI. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. `make hold-mc` runs the hold bench on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
 
 ## 5 Tools
 
