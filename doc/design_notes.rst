@@ -92,6 +92,23 @@ startup                     3 corners                   12 to 37
 
 The total was 229.8 CPU-minutes, above the plan's 200. A trim of about ten .ac sweeps is the common unit, and its cost is the operating point of section 1.7.
 
+The design of sections 1.14 to 1.17 has fewer units (the node-2 arrays went from 256 to 8 units a base) and its clean-clone run of ``make test`` (commit c9554ed, 2026-12-23, 8 cores) took 1526 s and 179.7 CPU-minutes, with the figures below.
+
+==========================  ==========================  ==============================
+Bench                       Runs in a sign-off          CPU s a run
+==========================  ==========================  ==============================
+trim                        20 samples at typ           139 to 234
+hold                        3 corners                   425 to 469
+thd                         3 corners, 20 and 40 uA     402 to 533
+tone                        3 corners                   339 to 451
+noise                       slow, -40 and 85 C          185 and 187
+offset                      40 samples at typ           27 to 44
+idle                        typ                         19
+startup                     3 corners                   16 to 18
+==========================  ==========================  ==============================
+
+The core, output, ports and servo decks are design benches that no locked row uses, and signoff does not run them. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
+
 1.13 Start-up from zero
 -----------------------
 
@@ -217,14 +234,14 @@ The first cut missed the rows offset, thd, f0_trimmed and q_trimmed (sections 1.
 
 Attempt 1. The lag of the shifted bases was brought into budget (section 1.14), with If3 and If4 back near the design relations and the servo of section 1.16 in. ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 8.05 % at 20 uA (H2 7.88 %, H3 0.59 %) with an in-band gain of 1.03, so the output path still dominated, although the core alone was at 0.40 %.
 
-Attempt 2. The output path of section 1.17 was added. The same command read 0.74 % (H2 0.49 %, H3 0.42 %) with a gain of 2.15, and ``signoff run signoff/ifband.toml`` read 0.74 % at slow and 0.80 % at fast, so the row is met. The stretch row at 40 uA read 0.86, 0.80 and 0.96 %. At the ss_bcs crossing the row is still missed (section 1.18), and no attempt has been made there yet.
+Attempt 2. The output path of section 1.17 was added. The same command read 0.74 % (H2 0.49 %, H3 0.42 %) with a gain of 2.15, and the clean-clone run of ``make test`` (commit c9554ed) read 0.74 % at slow and 0.80 % at fast, so the row is met. The stretch row at 40 uA read 0.86, 0.80 and 0.96 %. At the ss_bcs crossing the row is still missed (section 1.18), and no attempt has been made there yet.
 
 2.2 offset
 ----------
 
-Attempt 1. The DC servo of section 1.16. On 40 samples with seed 1 the 3-sigma bounds went from -531.7 and +592.4 nA (first cut, no servo) to -262.4 and +296.3 nA with the new core, and ``signoff run`` read -313.4 and +339.1 nA on its own draw. The row is met.
+Attempt 1. The DC servo of section 1.16. On 40 samples with seed 1 the 3-sigma bounds went from -531.7 and +592.4 nA (first cut, no servo) to -262.4 and +296.3 nA with the new core, and the clean-clone run of ``make test`` (commit c9554ed) read -313.4 and +339.1 nA on its own draw. The row is met.
 
 2.3 f0_trimmed and q_trimmed
 ----------------------------
 
-Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.0 V. ``signoff run signoff/ifband.toml`` then held f0 within 0.67, 1.20 and 0.69 % and Q within 6.60, 11.71 and 4.66 % at typ, slow and fast (trimmed at 27 C and 3.3 V to F0CODE 26, 43 and 11). Both rows are met on the schematic. f0_trimmed is to be judged again on the extracted core once the core is drawn.
+Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.0 V. The clean-clone run of ``make test`` (commit c9554ed) then held f0 within 0.67, 1.20 and 0.69 % and Q within 6.60, 11.71 and 4.66 % at typ, slow and fast (trimmed at 27 C and 3.3 V to F0CODE 26, 43 and 11). Both rows are met on the schematic. f0_trimmed is to be judged again on the extracted core once the core is drawn.

@@ -27,7 +27,7 @@ The macro's pins are listed below. IIN and IOUT both rest at one VBE, because th
 
 ## 3 Status and results
 
-The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The table below gives each row and where it stands. Every figure is from the schematic with the kit's models, in one run of `make test` on a clean clone (2026-12-23, SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an extracted layout. Rows that are missed or not built stand in signoff/pending.
+The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The table below gives each row and where it stands. Every figure is from the schematic with the kit's models, in one run of `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s and 179.7 CPU-minutes on 8 cores, SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an extracted layout. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Figure | Bench, corners | Status |
 |---|---|---|---|---|
