@@ -31,25 +31,34 @@ VARIANTS = [("row8", "row4"), ("unit", "unit"), ("row4", "row4"), ("row8", "row8
             ("row16", "row16"), ("row16", "row128")]
 SHIFTED = re.compile(r"^(XQ[xs]([12])[LR]\s.*?ifband_core_)(\w+)", re.M)
 
-BIAS = """IQ    vdd   iq    0.5u
-I1A   vdd   sh1l  4.0u
-I1B   vdd   sh1r  4.0u
-I1C   vdd   sh2l  4.0u
-I1D   vdd   sh2r  4.0u
-IK1A  n2l   0     4.0u
-IK1B  n2r   0     4.0u
-IK1C  n1r   0     4.0u
-IK1D  n1l   0     4.0u
-I2A   vdd   si2l  0.8u
-I2B   vdd   si2r  0.8u
-IK2A  ul    0     0.8u
-IK2B  ur    0     0.8u
-I4A   vdd   si4l  0.0727u
-I4B   vdd   si4r  0.0727u
-IK4A  ur    0     0.0727u
-IK4B  ul    0     0.0727u
-IK3A  n2l   0     0.364u
-IK3B  n2r   0     0.364u"""
+# bias currents as in the core bench, whose .param line sets their values
+BIAS = """IQ    vdd   iq    {iq}
+I1A   vdd   sh1l  {if1}
+I1B   vdd   sh1r  {if1}
+I1C   vdd   sh2l  {if1}
+I1D   vdd   sh2r  {if1}
+IK1A  n2l   0     {if1}
+IK1B  n2r   0     {if1}
+IK1C  n1r   0     {if1}
+IK1D  n1l   0     {if1}
+I2A   vdd   si2l  {if2}
+I2B   vdd   si2r  {if2}
+IK2A  ul    0     {if2}
+IK2B  ur    0     {if2}
+I4A   vdd   si4l  {if4}
+I4B   vdd   si4r  {if4}
+IK4A  ur    0     {if4}
+IK4B  ul    0     {if4}
+IK3A  n2l   0     {if3}
+IK3B  n2r   0     {if3}"""
+
+
+def bias_values():
+    """The core bench's .param line of bias currents."""
+    match = re.search(r"^\.param if1=.*$", (ROOT / "benches/core.sp").read_text(), re.M)
+    if match is None:
+        raise SystemExit("benches/core.sp: no .param line of bias currents")
+    return match.group(0)
 
 
 def models():
@@ -83,9 +92,9 @@ def header(folder, junctions):
 
 def core(folder, rows):
     """The product core, or a copy with other rows on the shifted bases."""
-    text = (ROOT / "spice/ifband_core.spice").read_text()
     if rows == VARIANTS[0]:
         return ROOT / "spice/ifband_core.spice"
+    text = (ROOT / "spice/ifband_core.spice").read_text()
     text = SHIFTED.sub(lambda m: m.group(1) + rows[int(m.group(2)) - 1], text)
     path = folder / f"core_{rows[0]}_{rows[1]}.spice"
     path.write_text(text)
@@ -112,7 +121,7 @@ def run(folder, name, hdr, netlist, tone=None, peak=None):
         f".include {netlist}", "VDD vdd 0 {vdd}", "VCNH vcnh 0 2.3", "VCNL vcnl 0 1.2", source,
         "XS vdd 0 vcnh ul ur iq ifband_splitter",
         "XC vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core",
-        BIAS, "VYL yl 0 0.8", "VYR yr 0 0.8", ".control", "set num_threads=1", "op", *analysis,
+        bias_values(), BIAS, "VYL yl 0 0.8", "VYR yr 0 0.8", ".control", "set num_threads=1", "op", *analysis,
         ".endc", ".end"]) + "\n"
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
