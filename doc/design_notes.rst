@@ -121,19 +121,19 @@ The first cut carried 128 units on the node-2 cross device and on its shift junc
 
 Fix. The node-1 cross devices and their shift junctions now carry 8 units each and the node-2 pairs 4 each, because the node-2 base lags more for each unit. Each input device is one unit against an 8-unit shift junction, which keeps the input loops' count (1 x 128 = 16 x 8) and halves their lag. The cross devices' VCNH cascodes were widened from 4 to 20 um, since at a 40 uA tone the cross currents peak near 100 uA and the narrow cascode pulled the collectors into saturation. If3 and If4 are back at 0.91 of the design relations (If1/11 and If1/55 at Q code 6), and the f0 DAC's input diode went from 76 to 81 units for the smaller C_node. The offset that the fewer node-2 units would cost is held by the servo of section 1.16.
 
-The core bench (``signoff sim signoff/ifband.toml core --corner typ,slow,fast``) then read the figures below.
+The core bench (``signoff sim signoff/ifband.toml core --corner typ,slow,fast``, rerun on commit bfafab0 with the output cascodes of section 1.17) read the figures below.
 
 =======  =========  =====  ===============  ===============  ===============
 Corner   f0 (MHz)   Q      node-1 lag       node-2 lag       sum (rad)
 =======  =========  =====  ===============  ===============  ===============
-typ      1.990      9.75   0.0051           0.0046           0.0097
-slow     2.342      9.87   0.0052           0.0048           0.0100
-fast     1.843      10.12  0.0047           0.0040           0.0087
+typ      2.008      10.07  0.0051           0.0046           0.0097
+slow     2.369      10.30  0.0052           0.0048           0.0101
+fast     1.857      10.29  0.0047           0.0040           0.0087
 =======  =========  =====  ===============  ===============  ===============
 
-C_node fell to 11.95 pF on node 1 and 11.50 pF on node 2, and the bench's CPU time from 4.6 to 1.9 s. The bench runs with fixed bias currents, so f0 follows the corner's C_node here and is trimmed in the filter.
+C_node fell to 11.97 pF on node 1 and 11.50 pF on node 2 at typ, and the bench's CPU time from 4.6 to 1.9 s. The bench runs with fixed bias currents, so f0 follows the corner's C_node here and is trimmed in the filter.
 
-The design study ``make core-study`` (benches/core_study.py) runs the same splitter and core with other unit rows on the four shifted bases and a 20 uA tone at each variant's own f0. Its curve of THD against the sum of the lags is listed below (the node-1 and node-2 rows are the units of each cross device and of its junction).
+The design study ``make core-study`` (benches/core_study.py) runs the same splitter and core with other unit rows on the four shifted bases and a 20 uA tone at each variant's own f0. Its one run so far was made before the output cascodes of section 1.17 were widened (8/1 um then, 40/0.5 um now), which moves the untrimmed f0 by about 1 % and Q by about 3 % but not the lags, and it has not been rerun on the committed core. Its curve of THD against the sum of the lags is listed below (the node-1 and node-2 rows are the units of each cross device and of its junction).
 
 ========  ========  ========  ======  ==========  =======
 node 1    node 2    f0 (MHz)  Q       sum (rad)   THD (%)
@@ -152,7 +152,7 @@ Below 0.015 rad the core's THD stays at a floor near 0.4 %, which the lag does n
 1.15 Amplitude and the off-peak response
 ----------------------------------------
 
-With the lag in budget the core's THD at f0 is 0.40 % at 20 uA, but the response off the peak still moves with amplitude. ``make core-study`` drives the product core with tones at f0 and 5 % either side and reads the gain and THD at each amplitude.
+With the lag in budget the core's THD at f0 is 0.40 % at 20 uA, but the response off the peak still moves with amplitude. ``make core-study`` (the run of section 1.14, on the core with the earlier output cascodes) drives the product core with tones at f0 and 5 % either side and reads the gain and THD at each amplitude.
 
 ==========  ==============  ==============  ==============  ==============
 Tone        5 uA            10 uA           20 uA           40 uA

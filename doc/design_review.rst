@@ -14,7 +14,7 @@ The table below carries each finding of the architecture's design review, the fi
      oscillate                                                                                                                                              -13 nA of base current on nodes 1 and 2
 2    unequal unit counts on one base give IOUT        high      equal counts on every capacitor-node base         tone (gain), idle (power)                  thd gain 2.15; power 0.311 mW, met
      twelve times too large
-3    array junctions leave f0 9 to 12 % low           high      If1 sized for C_node; f0 law 62 + code           f0_trimmed at slow; model_f0               C_node 11.95 and 11.50 pF; f0_trimmed met
+3    array junctions leave f0 9 to 12 % low           high      If1 sized for C_node; f0 law 62 + code           f0_trimmed at slow; model_f0               C_node 11.97 and 11.50 pF; f0_trimmed met
                                                                                                                                                             at slow (1.20 %); no model yet
 4    f0 range held one sigma of mismatch              medium    PTAT of 8 against 64 units; re-centred law       trim_f0_residual                           met on 20 samples (worst 0.48 %)
 5    search ends one code short of the nearest        medium    keep every measured code, end on the nearest,    tests/test_trim.py                         passes; see note 1
@@ -44,7 +44,7 @@ The table below carries the findings of the review of the first cut.
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 #    Failing case                                     Severity  Fix                                              Test or run                                Status
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
-14   shifted bases lag past the budget and distort    high      units in proportion to each shift current;       core bench prints each lag and their sum;  8 and 4 units: sum 0.0097, 0.0100, 0.0087
+14   shifted bases lag past the budget and distort    high      units in proportion to each shift current;       core bench prints each lag and their sum;  8 and 4 units: sum 0.0097, 0.0101, 0.0087
                                                                 sum of the loop's lags at most 0.015 rad         thd at every corner                        rad at typ, slow, fast (design notes 1.14)
 15   output path loses class-AB cancellation at       high      y_L and y_R paths matched up to 2 f0             thd prints H2 and H3; tone prints the      output deck: H2 0.41 % at IOUT against 0.27 %
      2 f0                                                                                                        in-band gain                               in the core, equal gains (notes 1.17)
@@ -72,7 +72,7 @@ The table below carries the findings of the review of the revised plan, with the
      model_f0 once the core is drawn                            layout script alike, build = "make layout"                                                  core (signoff/pending)
 20   the drawn core's configuration has no locked     medium    copy the lock's three corners; limits file       signoff run of signoff/ifband_core.toml    not built: waits for the drawn core
      limits file                                                locked after the core is drawn
-21   a sum of lags over every shifted base cannot     high      the sum covers the loop's bases (node-1 and      core bench: sum_phi_rad; thd               sum 0.0097, 0.0100 and 0.0087 rad at typ,
+21   a sum of lags over every shifted base cannot     high      the sum covers the loop's bases (node-1 and      core bench: sum_phi_rad; thd               sum 0.0097, 0.0101 and 0.0087 rad at typ,
      be met                                                     node-2 cross terms of one half)                                                             slow and fast (design notes 1.14)
 22   0.03 rad does not secure 1 % THD                 medium    budget 0.015 rad, confirmed by a curve of THD    make core-study                            THD 0.39 to 0.41 % below 0.015 rad, 0.47 %
                                                                 against the sum; If3, If4 within 15 %                                                       at 0.022, 2.63 % at 0.10; If3, If4 at 0.91
