@@ -13,15 +13,19 @@ OUT    := build/signoff/ifband
 # ---------------------------------------------------------------
 # regression
 # ---------------------------------------------------------------
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The CPU table is printed whatever the verdict, so a failing run still
-# shows what each bench cost.
+# The drawn core first (DRC, LVS, its own row and its layout fault), then
+# the whole filter on the extracted core. The CPU table is printed
+# whatever the verdict, so a failing run still shows what each bench cost.
+CORE_CONFIG := signoff/ifband_core.toml
 signoff:
-	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(OUT); exit $$status
+	signoff run $(CORE_CONFIG); core=$$?; \
+	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(OUT); \
+	test $$core = 0 && exit $$status || exit $$core
 
 cpu:
 	$(PYTHON) -m benches.cpu $(OUT)
@@ -79,5 +83,33 @@ hold-mc:
 	  --out build/hold_mc || true
 	$(PYTHON) -m benches.runs hold build/hold_mc
 
-model layout datasheet:
+# ---------------------------------------------------------------
+# layout
+# ---------------------------------------------------------------
+# The drawn core, then its extraction. Magic's netlist of the core
+# (signoff extract) loses the schematic's selft=0 on every npn13G2 unit
+# and keeps the dummies, whose three terminals and substrate are all on
+# VSS; the netlist the configurations simulate is Magic's with selft=0
+# put back on each unit and the dummies left out, and nothing else
+# changed (every capacitor that Magic extracted stays). A layout that
+# does not match its schematic leaves no netlist: signoff run's lvs check
+# then fails on the drawing, and the models configuration on the missing
+# netlist.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+EXTRACTED   := build/extracted/ifband_core_units.spice
+layout:
+	@mkdir -p build/layout build/extracted
+	@rm -f $(EXTRACTED)
+	$(KLAYOUT_ENV) klayout -zz -r layout/ifband_core.py
+	@if signoff extract signoff/ifband_core.toml ifband_core -D extracted=; then \
+	  sed -E '/ npn13g2 /{/ VSS VSS VSS VSS npn13g2 /d; s/$$/ selft=0/}' \
+	    build/extracted/ifband_core.spice > $(EXTRACTED); \
+	  units=$$(grep -c ' npn13g2 .*selft=0$$' $(EXTRACTED)); \
+	  echo "make layout: $(EXTRACTED) holds $$units npn13G2 units"; \
+	  test "$$units" = 852 || { rm -f $(EXTRACTED); echo "make layout: the schematic has 852"; exit 1; }; \
+	else \
+	  echo "make layout: the layout does not match its schematic, so no extracted netlist"; \
+	fi
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

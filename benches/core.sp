@@ -3,65 +3,36 @@ core bench: splitter and core with bench bias currents
 * core.sp  core operating point, C_node, lag and response
 * ---------------------------------------------------------------
 
-.param if1=4.0u if2=0.8u if3=0.364u if4=0.0727u iq=0.5u
-
 * solver
 * reltol is tightened because the node currents below are nanoamps left
 * from microamp branches, which reltol=1e-4 leaves 0.2 nA loose.
 .option klu reltol=1e-6
 
-* supplies and cascode gates
-VDD   vdd   0     {vdd}
-VCNH  vcnh  0     2.3
-VCNL  vcnl  0     1.2
+.include benches/core_bias.sp
 
-* signal
+* signal, split into u_L and u_R by the class-AB splitter
 IIN   0     ul    dc 0 ac 1
-
-* C_node probes, switched on one node pair at a time
-ICN1L 0     n1l   dc 0 ac 0
-ICN1R 0     n1r   dc 0 ac 0 180
-ICN2L 0     n2l   dc 0 ac 0
-ICN2R 0     n2r   dc 0 ac 0 180
-
-* splitter and core
 XS    vdd 0 vcnh ul ur iq ifband_splitter
-XC    vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core
-
-* bench bias currents in place of the DACs
 IQ    vdd   iq    {iq}
-I1A   vdd   sh1l  {if1}
-I1B   vdd   sh1r  {if1}
-I1C   vdd   sh2l  {if1}
-I1D   vdd   sh2r  {if1}
-IK1A  n2l   0     {if1}
-IK1B  n2r   0     {if1}
-IK1C  n1r   0     {if1}
-IK1D  n1l   0     {if1}
-I2A   vdd   si2l  {if2}
-I2B   vdd   si2r  {if2}
-IK2A  ul    0     {if2}
-IK2B  ur    0     {if2}
-I4A   vdd   si4l  {if4}
-I4B   vdd   si4r  {if4}
-IK4A  ur    0     {if4}
-IK4B  ul    0     {if4}
-IK3A  n2l   0     {if3}
-IK3B  n2r   0     {if3}
+.nodeset v(iq)=1.257 v(xs.a)=0.628 v(xs.sc)=1.271 v(xs.sp)=2.269
 
-* output sensed into fixed voltages
-VYL   yl    0     0.8
-VYR   yr    0     0.8
-
-* typical operating point
-* Started from these values the operating point converges directly;
-* without them it needs gmin stepping and takes about ten times longer.
-.nodeset v(n1l)=0.577    v(n1r)=0.577    v(n2l)=0.574    v(n2r)=0.574
-+ v(ul)=0.628     v(ur)=0.628     v(iq)=1.257     v(xs.a)=0.628
-+ v(xs.sc)=1.271  v(xs.sp)=2.269  v(sh1l)=1.221   v(sh1r)=1.221
-+ v(sh2l)=1.241   v(sh2r)=1.241   v(si2l)=1.216   v(si2r)=1.216
-+ v(si4l)=1.173   v(si4r)=1.173   v(xc.cxl)=1.326 v(xc.cxr)=1.326
-+ v(xc.ycl)=0.392 v(xc.ycr)=0.392
+* replica units (see the array currents below): collector, base, emitter
+.subckt core_replica c b e
+EC  cr 0 c 0 1
+EB  br 0 b 0 1
+EE  er 0 e 0 1
+XQ  cr br er 0 npn13G2 Nx=1 selft=0
+.ends core_replica
+XRQOUTL xc.ycl n1l  0      core_replica
+XRQOUTR xc.ycr n1r  0      core_replica
+XRQAB1L n1r    n1l  0      core_replica
+XRQAB1R n1l    n1r  0      core_replica
+XRQAB2L n2r    n2l  0      core_replica
+XRQAB2R n2l    n2r  0      core_replica
+XRQX1L  xc.cxl sh1l n1l    core_replica
+XRQX1R  xc.cxr sh1r n1r    core_replica
+XRQX2L  xc.cxl sh2l n2l    core_replica
+XRQX2R  xc.cxr sh2r n2r    core_replica
 
 .control
 set num_threads=1
@@ -75,47 +46,28 @@ op
 print v(n1l) v(n2l) v(n1r) v(n2r) v(ul) v(ur) v(sh1l) v(sh2l) v(xc.cxl) v(xc.ycl)
 print i(vyl) i(vyr)
 
-* 128-unit arrays, summed unit by unit
-foreach array xqoutl xqab1l xqab2l xqoutr xqab1r xqab2r
-  let base = 0
-  let collector = 0
-  foreach row 0 1 2 3 4 5 6 7
-    foreach half 0 1
-      foreach unit 0 1 2 3 4 5 6 7
-        let base = base + @q.xc.{$array}.xr{$row}.xr{$half}.xu{$unit}.xq.qnpn13g2[ib]
-        let collector = collector + @q.xc.{$array}.xr{$row}.xr{$half}.xu{$unit}.xq.qnpn13g2[ic]
-      end
-    end
-  end
-  let ib_{$array} = base
-  let ic_{$array} = collector
+* array currents from replica units
+* Each replica is one npn13G2 unit at its array's own terminal voltages,
+* copied by E sources so that it loads nothing; the array carries its
+* unit count times the replica's current. The extracted core numbers its
+* devices afresh, so its arrays can't be probed by name.
+foreach array qoutl qoutr qab1l qab1r qab2l qab2r
+  let ib_x{$array} = 128*@q.xr{$array}.xq.qnpn13g2[ib]
+  let ic_x{$array} = 128*@q.xr{$array}.xq.qnpn13g2[ic]
 end
-
-* node-1 shift junctions, 8 units
-foreach array xqs1l xqs1r
-  let emitter = 0
-  foreach unit 0 1 2 3 4 5 6 7
-    let emitter = emitter + @q.xc.{$array}.xu{$unit}.xq.qnpn13g2[ie]
-  end
-  let ie_{$array} = emitter
-end
-
-* node-2 shift junctions, 4 units
-foreach array xqs2l xqs2r
-  let emitter = 0
-  foreach unit 0 1 2 3
-    let emitter = emitter + @q.xc.{$array}.xu{$unit}.xq.qnpn13g2[ie]
-  end
-  let ie_{$array} = emitter
-end
+let ib_xqx1l = 8*@q.xrqx1l.xq.qnpn13g2[ib]
+let ib_xqx1r = 8*@q.xrqx1r.xq.qnpn13g2[ib]
+let ib_xqx2l = 4*@q.xrqx2l.xq.qnpn13g2[ib]
+let ib_xqx2r = 4*@q.xrqx2r.xq.qnpn13g2[ib]
 
 * DC into each capacitor node apart from the state devices and If3
-* The shift junction's emitter enters, its return sink and the bases on
-* the node leave. Device currents are positive into the terminal.
-let inode_n1l_na = (-ie_xqs2r - @ik1d[dc] - ib_xqoutl - ib_xqab1l)*1e9
-let inode_n1r_na = (-ie_xqs2l - @ik1c[dc] - ib_xqoutr - ib_xqab1r)*1e9
-let inode_n2l_na = (-ie_xqs1l - @ik1a[dc] - ib_xqab2l)*1e9
-let inode_n2r_na = (-ie_xqs1r - @ik1b[dc] - ib_xqab2r)*1e9
+* The shift junction returned on the node brings If1 less its cross
+* device's base current, its return sink takes If1, and the bases on the
+* node leave: what is left is minus the sum of those base currents.
+let inode_n1l_na = -(ib_xqx2r + ib_xqoutl + ib_xqab1l)*1e9
+let inode_n1r_na = -(ib_xqx2l + ib_xqoutr + ib_xqab1r)*1e9
+let inode_n2l_na = -(ib_xqx1l + ib_xqab2l)*1e9
+let inode_n2r_na = -(ib_xqx1r + ib_xqab2r)*1e9
 echo "inode_n1l_na = $&inode_n1l_na"
 echo "inode_n1r_na = $&inode_n1r_na"
 echo "inode_n2l_na = $&inode_n2l_na"

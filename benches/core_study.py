@@ -55,9 +55,9 @@ IK3B  n2r   0     {if3}"""
 
 def bias_values():
     """The core bench's .param line of bias currents."""
-    match = re.search(r"^\.param if1=.*$", (ROOT / "benches/core.sp").read_text(), re.M)
+    match = re.search(r"^\.param if1=.*$", (ROOT / "benches/core_bias.sp").read_text(), re.M)
     if match is None:
-        raise SystemExit("benches/core.sp: no .param line of bias currents")
+        raise SystemExit("benches/core_bias.sp: no .param line of bias currents")
     return match.group(0)
 
 

@@ -13,11 +13,25 @@ ifband idle bench
 .param nf_npn13g2 = 1.018
 BDVBE  dvbe_design 0           V = {nf_npn13g2}*8.617333e-5*(temper + 273.15)*ln(8)
 
+* replicas of the core's output cascodes XMcoL and XMcoR
+* Each is the drawn device's size at its drain, gate and source voltages,
+* copied by E sources so that it loads nothing. The extracted core
+* numbers its devices afresh, so the drawn cascodes can't be probed by
+* name; at the nominal die a replica is the same device at the same bias.
+.subckt idle_cascode_replica d g s
+ED  dr 0 d 0 1
+EG  gr 0 g 0 1
+ES  sr 0 s 0 1
+XM  dr gr sr 0 sg13_hv_nmos w=40u l=0.5u ng=4
+.ends idle_cascode_replica
+XRCOL xdut.yl   xdut.vcnl xdut.xcore.ycl idle_cascode_replica
+XRCOR iout      xdut.vcnl xdut.xcore.ycr idle_cascode_replica
+
 .control
 save i(vsup) v(vsup) @rnort[i] v(xdut.xptat.wide_emitter) v(dvbe_design)
 save @n.xdut.xmirror.xmco.nsg13_hv_pmos[vds] @n.xdut.xmirror.xmco.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.xmcol.nsg13_hv_nmos[vds] @n.xdut.xcore.xmcol.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.xmcor.nsg13_hv_nmos[vds] @n.xdut.xcore.xmcor.nsg13_hv_nmos[vdss]
+save @n.xrcol.xm.nsg13_hv_nmos[vds] @n.xrcol.xm.nsg13_hv_nmos[vdss]
+save @n.xrcor.xm.nsg13_hv_nmos[vds] @n.xrcor.xm.nsg13_hv_nmos[vdss]
 
 tran 100n 20u
 
@@ -56,8 +70,8 @@ echo "iin_dc_na = $&iin_dc_na"
 * at the actual bias), and vds is PSP's internal drain-source voltage, both
 * with the channel type's sign taken out, so vds - vdss is the margin.
 let mirror_margin = @n.xdut.xmirror.xmco.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xmco.nsg13_hv_pmos[vdss]
-let yl_margin     = @n.xdut.xcore.xmcol.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmcol.nsg13_hv_nmos[vdss]
-let yr_margin     = @n.xdut.xcore.xmcor.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmcor.nsg13_hv_nmos[vdss]
+let yl_margin     = @n.xrcol.xm.nsg13_hv_nmos[vds] - @n.xrcol.xm.nsg13_hv_nmos[vdss]
+let yr_margin     = @n.xrcor.xm.nsg13_hv_nmos[vds] - @n.xrcor.xm.nsg13_hv_nmos[vdss]
 meas tran vdsat_margin_mirror_v avg mirror_margin from=15u to=20u
 meas tran vdsat_margin_yl_v     avg yl_margin     from=15u to=20u
 meas tran vdsat_margin_yr_v     avg yr_margin     from=15u to=20u

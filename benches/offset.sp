@@ -41,7 +41,7 @@ BIF1   if1_design  0           V = {(62 + f0code)/76}*v(ip_design)
 save i(vout) v(dvbe_design) v(ip_design) v(if1_design)
 save v(xdut.xptat.wide_emitter) @n.xdut.xdacf.xmin.nsg13_hv_nmos[ids]
 save v(xdut.n1l) v(xdut.n2l) v(xdut.n1r) v(xdut.n2r)
-save @n.xdut.xcore.xmcol.nsg13_hv_nmos[ids] @n.xdut.xcore.xmcor.nsg13_hv_nmos[ids]
+save @n.xdut.xmirror.xmin.nsg13_hv_pmos[ids] @n.xdut.xmirror.xmco.nsg13_hv_pmos[ids]
 
 * A failed operating point falls back to a transient one without notice,
 * so every check reads the first point of the transient, and the drift
@@ -51,8 +51,11 @@ tran 20n 2u
 * operating point
 let dvbe   = v(xdut.xptat.wide_emitter)
 let ip     = @n.xdut.xdacf.xmin.nsg13_hv_nmos[ids]
-let x1l    = @n.xdut.xcore.xmcol.nsg13_hv_nmos[ids]
-let x1r    = @n.xdut.xcore.xmcor.nsg13_hv_nmos[ids]
+* y_L is the mirror's input current, and y_R what the mirror's output
+* gives IOUT less what leaves through VOUT (the drawn core's own cascodes
+* are renumbered by extraction, so they are not probed)
+let x1l    = abs(@n.xdut.xmirror.xmin.nsg13_hv_pmos[ids])
+let x1r    = abs(@n.xdut.xmirror.xmco.nsg13_hv_pmos[ids]) - i(vout)
 let v1l    = v(xdut.n1l)
 let v2l    = v(xdut.n2l)
 let v1r    = v(xdut.n1r)

@@ -73,11 +73,22 @@ XLOAD  vdd2 0 vcnh2 load load_ur iq2 ifband_splitter
 + v(si4l)=1.173   v(si4r)=1.173   v(xc.cxl)=1.209 v(xc.cxr)=1.209
 + v(xc.ycl)=0.475 v(xc.ycr)=0.448 v(ylm)=2.39     v(iout)=0.628
 
+* replicas of the core's output cascodes (as in the idle bench: the
+* extracted core's devices can't be probed by name)
+.subckt output_cascode_replica d g s
+ED  dr 0 d 0 1
+EG  gr 0 g 0 1
+ES  sr 0 s 0 1
+XM  dr gr sr 0 sg13_hv_nmos w=40u l=0.5u ng=4
+.ends output_cascode_replica
+XRCOL yl vcnl xc.ycl output_cascode_replica
+XRCOR yr vcnl xc.ycr output_cascode_replica
+
 .control
 set num_threads=1
 save i(vout) i(vyl) i(vyr) v(xc.ycl) v(xc.ycr)
-save @n.xc.xmcol.nsg13_hv_nmos[vds] @n.xc.xmcol.nsg13_hv_nmos[vdss]
-save @n.xc.xmcor.nsg13_hv_nmos[vds] @n.xc.xmcor.nsg13_hv_nmos[vdss]
+save @n.xrcol.xm.nsg13_hv_nmos[vds] @n.xrcol.xm.nsg13_hv_nmos[vdss]
+save @n.xrcor.xm.nsg13_hv_nmos[vds] @n.xrcor.xm.nsg13_hv_nmos[vdss]
 save @n.xm.xmco.nsg13_hv_pmos[vds]  @n.xm.xmco.nsg13_hv_pmos[vdss]
 
 * A failed operating point falls back to a transient one without notice,
@@ -87,8 +98,8 @@ tran 5n 12u
 * ---------------------------------------------------------------
 * Output cascode margins
 * ---------------------------------------------------------------
-let margin_yl = @n.xc.xmcol.nsg13_hv_nmos[vds] - @n.xc.xmcol.nsg13_hv_nmos[vdss]
-let margin_yr = @n.xc.xmcor.nsg13_hv_nmos[vds] - @n.xc.xmcor.nsg13_hv_nmos[vdss]
+let margin_yl = @n.xrcol.xm.nsg13_hv_nmos[vds] - @n.xrcol.xm.nsg13_hv_nmos[vdss]
+let margin_yr = @n.xrcor.xm.nsg13_hv_nmos[vds] - @n.xrcor.xm.nsg13_hv_nmos[vdss]
 let margin_out = @n.xm.xmco.nsg13_hv_pmos[vds] - @n.xm.xmco.nsg13_hv_pmos[vdss]
 let vdsat_margin_yl_v  = margin_yl[0]
 let vdsat_margin_yr_v  = margin_yr[0]

@@ -224,6 +224,26 @@ Every crossing meets its rows except thd at ss_bcs (1.74 % at 20 uA). There the 
 ``make hold-mc`` runs the hold bench on the nominal die and 10 mismatch samples at typ (seed 1). Each die was trimmed at 27 C and 3.3 V (F0CODE 23 to 33, QCODE 1 to 9) and held f0 within 0.41 to 1.27 % (mean 1.00 %, sigma 0.26 %) and Q within 4.29 to 9.81 % (mean 6.92 %) from -40 to 85 C and 3.0 to 3.6 V, against 3 % and 15 %. The worst f0 sits at 85 C and 3.0 V on most dies. The DAC mirrors carry 42 to 148 nA a unit and are long strong-inversion devices, not resistor-degenerated as the plan's rule asks, and this run is the measurement of what that costs: the drift of the trimmed f0 with temperature stays within half of the row on every sample.
 
 
+1.19 The drawn core
+-------------------
+
+layout/ifband_core.py draws ifband_core with klayout.db (``make layout``). The kit's fixed npn13G2 cell from sg13g2_pr.gds is placed on a 5.8 by 6.21 um pitch, at which neighbouring units share their substrate ring, in 24 rows of the 128-unit arrays (16 units of each half a row, eight rows each of the output devices, the node-1 sinks and the node-2 sinks) and 4 rows of the small arrays, each row 34 places wide with a dummy at each end and the spare places filled with dummies. L and R are interleaved and mirrored about each row's centre. The state capacitors are one 10 by 10 array of 20.37 um cap_cmim units on one Metal5 plate on VSS: 16 units for each of N1L, N1R, N2L and N2R in common centroid and a ring of 36 dummies tied to the plate. The schematic writes each capacitor as the same 16 units (16 x 20.37 um squares give 10.011 pF against 10.013 pF of the 81.65 um plate, and the kit allows at most 8 pF in one cmim). DRC and LVS are judged by ``signoff run signoff/ifband_core.toml``, with one row on the core alone: sum_phi of benches/core_lag.sp, the core without the splitter, whose input nodes sit on 16-unit diodes at Iq as the splitter's at rest.
+
+Magic's netlist loses the schematic's selft=0 on every npn13G2 unit. The first extracted core bench took 14.3 s of CPU against 2.0 s on the schematic, and with selft=0 put back it took 2.4 s and gave the same lags. ``make layout`` therefore writes build/extracted/ifband_core_units.spice from Magic's netlist with selft=0 on each of the 852 units and the 100 dummies (every terminal and the substrate on VSS) left out, and both configurations simulate that netlist (``extracted``). Every capacitor that Magic extracts stays in it. The core's cascodes and arrays are renumbered by extraction, so the core bench reads the arrays' currents off replica units at the arrays' terminal voltages, and the idle and output decks read the cascodes' VDS - VDSAT off replicas. On the schematic the replicas agree with the devices they stand for to 0.02 % (node currents 22.827 against 22.832 nA) and exactly for the margins. The offset deck takes y_L and y_R from the mirror's devices and IOUT.
+
+Five draws were made, each measured by the command given.
+
+Draw 1: Metal4 buses 0.8 um apart with VSS on three tracks, bases low and collectors high. ``signoff sim signoff/ifband_core.toml core --corner typ,slow,fast`` read sum_phi 0.0172, 0.0166 and 0.0171 rad against 0.015, C_node 13.98 pF on N1L against 11.96 pF on the schematic, and f0 1.759 MHz at typ. Cause: the SH1L bus lay 0.25 um from the ycR bus of the row below (35.6 fF) and beside SH1R (21.1 fF), and the node buses of the two halves lay side by side.
+
+Draw 2: VSS on a Metal5 bus over the emitters, seven tracks, each shifted base beside the node that its shift junction returns on (which moves with it), and the halves' bus order swapped from row to row. sum_phi read 0.0118, 0.0119 and 0.0110 rad. On the whole filter ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 1.04 % (H2 0.19 %, H3 0.90 %) against 0.74 % on the schematic, while the tone bench read 24.60 dB and the hold bench 0.80 % and 7.55 %. Cause: the wiring bridged the halves, N1L to N1R by 266 fF and N2L to N2R by 235 fF, and coupled the nodes to the yc cascode sources, which swing with the logarithm of the output current, by 200 to 273 fF. The same thd run on a copy of that netlist without its N1L-N1R and N2L-N2R capacitors read 0.59 % (H3 0.43 %), so the bridging, not the nodes' added load, set the distortion, as the class-AB sinks' own base-collector capacitance does in section 1.15.
+
+Draw 3: a VSS line on every row boundary and the yc buses 1.5 um from the node buses cut the node-to-yc coupling to 25 to 52 fF, but N1L-N1R still read 239 fF, from the Metal3 lines of the sinks' collectors crossing the other half's bus (about 0.5 fF a crossing).
+
+Draw 4: R units mirrored about the ring's centre line, so L buses lie low and R buses high and no line of one half crosses a bus of the other, the output devices and the two sinks each in rows of their own, and in the capacitor array a VSS strap between the two straps of every channel and a VSS strip between every two plates of a row. The bridging fell to 72 fF (N1) and 71 fF (N2), about 50 fF of each in the capacitor array, whose path was not found. ``signoff sim signoff/ifband.toml thd --corner typ,slow,fast`` read THD 0.74, 0.74 and 0.78 % at 20 uA and 0.81, 0.67 and 0.83 % at 40 uA. But ``signoff sim signoff/ifband_core.toml core_lag --corner typ,slow,fast`` read sum_phi 0.0152 rad at typ (0.0147 to 0.0152): the shifted-base buses of the small rows lay 0.22 um from the boundary VSS lines, and SH1L carried 89 fF against 45 fF in draw 2.
+
+Draw 5 (the committed layout): the small rows stand on rings of their own at a 7.11 um pitch (pSD rings abutting), so the VSS lines between them lie 0.67 um from each row's outer bus. SH1L carries 62 fF, and the same core_lag command read sum_phi 0.0115 to 0.0123 rad. The extracted nodes carry 1.79 to 1.84 pF (N1) and 1.25 pF (N2) of wiring, 90 % of it to VSS, so the core bench (``signoff sim signoff/ifband.toml core --corner typ``, extracted core) reads C_node 13.95 and 12.81 pF against 11.96 and 11.50 pF on the schematic, an untrimmed f0 of 1.776 MHz against 2.008 MHz and Q 9.96 against 10.07, and the trim takes a higher F0CODE (section 3 of the README).
+
+
 2 Attempts at missed limits
 ===========================
 
@@ -244,4 +264,9 @@ Attempt 1. The DC servo of section 1.16. On 40 samples with seed 1 the 3-sigma b
 2.3 f0_trimmed and q_trimmed
 ----------------------------
 
-Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.0 V. The clean-clone run of ``make test`` (commit c9554ed) then held f0 within 0.67, 1.20 and 0.69 % and Q within 6.60, 11.71 and 4.66 % at typ, slow and fast (trimmed at 27 C and 3.3 V to F0CODE 26, 43 and 11). Both rows are met on the schematic. f0_trimmed is to be judged again on the extracted core once the core is drawn.
+Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.0 V. The clean-clone run of ``make test`` (commit c9554ed) then held f0 within 0.67, 1.20 and 0.69 % and Q within 6.60, 11.71 and 4.66 % at typ, slow and fast (trimmed at 27 C and 3.3 V to F0CODE 26, 43 and 11). Both rows are met on the schematic. On the extracted core (section 1.19, ``make layout`` and ``make signoff`` on the tree that draws it) the hold bench read 0.69, 1.13 and 0.42 % and 6.76, 12.35 and 4.54 %, trimmed to F0CODE 37, 55 and 21.
+
+2.4 The drawn core: sum_phi and thd on the extracted netlist
+------------------------------------------------------------
+
+The drawn core's row sum_phi and the thd row were each missed by one draw and met by a later one; section 1.19 gives the five draws with their commands. sum_phi was missed by draw 1 (0.0172 rad) and draw 4 (0.0152 rad) and met by draws 2 (0.0119 rad) and 5 (0.0123 rad, the committed layout). thd was missed by draw 2 (1.04 % at typ) and met by draw 4 (0.74 to 0.78 %) and draw 5 (0.76, 0.77 and 0.80 % at typ, slow and fast in ``make signoff``).

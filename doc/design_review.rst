@@ -68,19 +68,20 @@ The table below carries the findings of the review of the revised plan, with the
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 #    Failing case                                     Severity  Fix                                              Test or run                                Status
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
-19   a netlist-only core fault cannot move            high      the core fault patches the netlist and the       model_f0 under the planted core fault      not built: waits for the model and the drawn
-     model_f0 once the core is drawn                            layout script alike, build = "make layout"                                                  core (signoff/pending)
-20   the drawn core's configuration has no locked     medium    copy the lock's three corners; limits file       signoff run of signoff/ifband_core.toml    not built: waits for the drawn core
-     limits file                                                locked after the core is drawn
+19   a netlist-only core fault cannot move            high      the core fault patches the netlist and the       model_f0 under the planted core fault      not built: waits for the model (signoff/pending);
+     model_f0 once the core is drawn                            layout script alike, build = "make layout"                                                  the core is drawn (design notes 1.19)
+20   the drawn core's configuration has no locked     medium    copy the lock's three corners; limits file       signoff run of signoff/ifband_core.toml    built with the lock's three corners; its limits
+     limits file                                                locked after the core is drawn                                                              file is the project's until the lock's owner locks it
 21   a sum of lags over every shifted base cannot     high      the sum covers the loop's bases (node-1 and      core bench: sum_phi_rad; thd               sum 0.0097, 0.0101 and 0.0087 rad at typ,
-     be met                                                     node-2 cross terms of one half)                                                             slow and fast (design notes 1.14)
+     be met                                                     node-2 cross terms of one half)                                                             slow and fast (design notes 1.14); 0.0115 to
+                                                                                                                                                            0.0123 rad on the extracted core (core_lag)
 22   0.03 rad does not secure 1 % THD                 medium    budget 0.015 rad, confirmed by a curve of THD    make core-study                            THD 0.39 to 0.41 % below 0.015 rad, 0.47 %
                                                                 against the sum; If3, If4 within 15 %                                                       at 0.022, 2.63 % at 0.10; If3, If4 at 0.91
 23   proportional node-2 units give 585 nA of         high      the measured offset row decides; DC servo        offset (40 samples), servo deck            met with the servo: 3 sigma -262 and +296 nA
      offset at 3 sigma                                          below the passband                                                                          (design notes 1.16)
 24   the CPU table is priced below the first cut's    medium    budget under 200 CPU-min; one session a trim;    the CI log's CPU table                     see design notes 1.12 and the README's
      own times                                                  re-priced from the CI log                                                                   figures
-25   one capacitor per state against an array of      medium    unit cells as repeated instances; crossings at   LVS of the drawn core; make crossings      unit cells not written yet (with the drawn
-     unit cells fails LVS; crossings skip ff hot                ff 85 C 3.0 V, ss -40 C 3.6 V and passives                                                  core); make crossings built, see design
+25   one capacitor per state against an array of      medium    unit cells as repeated instances; crossings at   LVS of the drawn core; make crossings      unit cells written, LVS passes (design notes
+     unit cells fails LVS; crossings skip ff hot                ff 85 C 3.0 V, ss -40 C 3.6 V and passives                                                  1.19); make crossings built, see design
      at low supply                                              against the opposite transistor corner                                                      notes
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================

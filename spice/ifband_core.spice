@@ -53,6 +53,29 @@ XR6  C B E VSS ifband_core_row16
 XR7  C B E VSS ifband_core_row16
 .ends ifband_core_row128
 
+* 10 pF state capacitor: 16 unit cap_cmim of 20.37 um, drawn as the
+* units of one common-centroid array with a dummy ring. 16 x (20.37 um)^2
+* at 1.5 fF/um2 and 0.04 fF/um of edge is 10.01 pF, as the single
+* 81.65 um plate it replaces.
+.subckt ifband_core_cap16 PLUS MINUS
+XC0  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC1  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC2  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC3  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC4  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC5  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC6  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC7  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC8  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC9  PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC10 PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC11 PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC12 PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC13 PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC14 PLUS MINUS cap_cmim w=20.37u l=20.37u
+XC15 PLUS MINUS cap_cmim w=20.37u l=20.37u
+.ends ifband_core_cap16
+
 .subckt ifband_core VDD VSS VCNH VCNL UL UR YL YR SH1L SH1R SH2L SH2R
 + SI2L SI2R SI4L SI4R N1L N1R N2L N2R
 
@@ -87,9 +110,9 @@ XQt4L     SI4L  SI4L  UR   VSS  ifband_core_row8
 XMcxL     VDD   VCNH  cxL  VSS  sg13_hv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; wide, so the cross devices stay out of saturation at 100 uA class-AB peaks
 XMcoL     YL    VCNL  ycL  VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; wide and short, so VGS rises only 0.13 V up to a 60 uA peak
 
-* state capacitors, 10 pF cmim
-XC1L      N1L   VSS   cap_cmim w=81.65u l=81.65u
-XC2L      N2L   VSS   cap_cmim w=81.65u l=81.65u
+* state capacitors, 10 pF each
+XC1L      N1L   VSS   ifband_core_cap16
+XC2L      N2L   VSS   ifband_core_cap16
 
 * ---------------------------------------------------------------
 * Right half
@@ -120,8 +143,8 @@ XQt4R     SI4R  SI4R  UL   VSS  ifband_core_row8
 XMcxR     VDD   VCNH  cxR  VSS  sg13_hv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 XMcoR     YR    VCNL  ycR  VSS  sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; matches XMcoL, so y_L and y_R see the same source pole
 
-* state capacitors, 10 pF cmim
-XC1R      N1R   VSS   cap_cmim w=81.65u l=81.65u
-XC2R      N2R   VSS   cap_cmim w=81.65u l=81.65u
+* state capacitors, 10 pF each
+XC1R      N1R   VSS   ifband_core_cap16
+XC2R      N2R   VSS   ifband_core_cap16
 
 .ends ifband_core

@@ -19,11 +19,8 @@ XMIRROR VDD VSS vcnl yl IOUT ifband_mirror
 * output offset servo
 XSERVO VDD VSS vcnl isv n1l n1r n2l n2r ifband_servo
 
-* estimated wire loads, 20 fF on each routed signal net
-CW1 n1l VSS 20f
-CW2 n1r VSS 20f
-CW3 n2l VSS 20f
-CW4 n2r VSS 20f
+* estimated wire loads, 20 fF on each signal net routed between blocks
+* (the core's state nodes carry their extracted wiring instead)
 CW5 IIN VSS 20f
 CW6 ur  VSS 20f
 CW7 yl  VSS 20f

@@ -27,43 +27,53 @@ The macro's pins are listed below. IIN and IOUT both rest at one VBE, because th
 
 ## 3 Status and results
 
-The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The table below gives each row and where it stands. Every figure is from the schematic with the kit's models, in one run of `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s and 179.7 CPU-minutes on 8 cores, SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an extracted layout. Rows that are missed or not built stand in signoff/pending.
+The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The core is drawn (section 4): it passes the kit's DRC and LVS in `signoff run signoff/ifband_core.toml`, which ends SIGNOFF PASS, and every bench of signoff/ifband.toml simulates its extracted netlist. The other blocks are not drawn and run from their schematics, so signoff labels each row of the whole filter "met on the schematic"; in the table below "extracted" means that the core is the extracted one and every other block the schematic.
 
-| Row | Limit | Figure | Bench, corners | Status |
-|---|---|---|---|---|
-| function_typ | at least 18 dB | 24.26 dB, trimmed to F0CODE 26, QCODE 5 | tone, typ | met |
-| function | 18 dB at every corner | 24.83 dB at slow (F0CODE 43, QCODE 5), 24.73 dB at fast (F0CODE 11, QCODE 6) | tone, slow and fast | met |
-| startup | at most 20 us after the ramp | 0 us at typ, slow and fast | startup, each corner | met |
-| trim_f0_residual | 1.5 % | worst 0.48 % of 20 dies | trim, typ, 20 samples | met |
-| trim_q_residual | 10 % | worst 2.14 % of 20 dies | trim, typ, 20 samples | met |
-| f0_trimmed | 3 % | 0.67 % at typ, 1.20 % at slow, 0.69 % at fast | hold, each corner | met on the schematic core |
-| q_trimmed | 15 % | 6.60 % at typ, 11.71 % at slow, 4.66 % at fast | hold, each corner | met |
-| offset | ±400 nA, 3 sigma | −313.4 and +339.1 nA | offset, typ, 40 samples | met |
-| thd | 1 % at 20 uA | 0.74 % at typ, 0.74 % at slow, 0.80 % at fast | thd, each corner | met |
-| vce_max | 1.2 V | 1.066 V at typ, 1.016 V at slow, 1.088 V at fast | thd, each corner | met |
-| dynamic_range | at least 56 dB | 61.66 dB at 85 C, 63.84 dB at −40 C (trimmed at 27 C and 3.3 V to F0CODE 43, QCODE 3) | noise, slow | met |
-| power | 0.5 mW | 0.311 mW (94.3 uA at 3.3 V) | idle, typ | met |
-| model_f0 | 1 % | no model yet | | not built |
-| thd_40ua (stretch) | 1 % at 40 uA | 0.86 % at typ, 0.80 % at slow, 0.96 % at fast | thd, each corner | met |
-| dynamic_range_62 (stretch) | at least 62 dB | 61.66 dB at 85 C, 63.84 dB at −40 C | noise, slow | missed at 85 C |
+The "extracted" column is from one run of `make layout` and `make signoff` on the working tree of this commit (2026-12-23, 8 cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 159.1 CPU-minutes for the filter's benches). The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
 
-The specification judges f0_trimmed on the extracted core, and the core is not drawn yet, so that row stands on the schematic for now. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs, and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
+| Row | Limit | Extracted core | Schematic core | Bench, corners | Status |
+|---|---|---|---|---|---|
+| sum_phi (the drawn core's own row) | 0.015 rad | 0.0122, 0.0123 and 0.0115 rad at typ, slow and fast | 0.0097, 0.0101 and 0.0087 rad (core bench) | core_lag, each corner | met |
+| function_typ | at least 18 dB | 24.05 dB, trimmed to F0CODE 37, QCODE 5 | 24.26 dB (F0CODE 26, QCODE 5) | tone, typ | met |
+| function | 18 dB at every corner | 23.82 dB at slow (F0CODE 54, QCODE 5), 24.19 dB at fast (F0CODE 21, QCODE 6) | 24.83 and 24.73 dB | tone, slow and fast | met |
+| startup | at most 20 us after the ramp | 0 us at typ, slow and fast | 0 us | startup, each corner | met |
+| trim_f0_residual | 1.5 % | worst 0.46 % of 20 dies | 0.48 % | trim, typ, 20 samples | met |
+| trim_q_residual | 10 % | worst 2.41 % of 20 dies | 2.14 % | trim, typ, 20 samples | met |
+| f0_trimmed | 3 % | 0.69 % at typ, 1.13 % at slow, 0.42 % at fast | 0.67, 1.20 and 0.69 % | hold, each corner | met |
+| q_trimmed | 15 % | 6.76 % at typ, 12.35 % at slow, 4.54 % at fast | 6.60, 11.71 and 4.66 % | hold, each corner | met |
+| offset | ±400 nA, 3 sigma | −263.2 and +286.9 nA | −313.4 and +339.1 nA | offset, typ, 40 samples | met |
+| thd | 1 % at 20 uA | 0.76 % at typ, 0.77 % at slow, 0.80 % at fast | 0.74, 0.74 and 0.80 % | thd, each corner | met |
+| vce_max | 1.2 V | 1.059 V at typ, 1.011 V at slow, 1.078 V at fast | 1.066, 1.016 and 1.088 V | thd, each corner | met |
+| dynamic_range | at least 56 dB | 61.21 dB at 85 C, 63.39 dB at −40 C (trimmed at 27 C and 3.3 V to F0CODE 55, QCODE 3) | 61.66 and 63.84 dB | noise, slow | met |
+| power | 0.5 mW | 0.311 mW (94.3 uA at 3.3 V) | 0.311 mW | idle, typ | met |
+| model_f0 | 1 % | no model yet | | | not built |
+| thd_40ua (stretch) | 1 % at 40 uA | 0.83 % at typ, 0.77 % at slow, 0.86 % at fast | 0.86, 0.80 and 0.96 % | thd, each corner | met |
+| dynamic_range_62 (stretch) | at least 62 dB | 61.21 dB at 85 C, 63.39 dB at −40 C | 61.66 and 63.84 dB | noise, slow | missed at 85 C |
 
-## 4 Commands
+The drawn core's wiring adds 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor (design notes 1.19), so the trim takes F0CODE 37 at typ where the schematic took 26, and 54 to 55 of the 63 codes at slow. The core's configuration and its row sum_phi are the project's own (signoff/ifband_core.limits.toml), not yet locked. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`, schematic core) the thd row is missed at ss_bcs, and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
 
-The two commands below run the filter and the regression.
+## 4 Layout
+
+![ifband_core layout](doc/ifband_core_layout.png)
+
+doc/ifband_core_layout.png is written by `make layout` (layout/ifband_core.py); it is not drawn by hand. The core is drawn by that one klayout.db script: the capacitor array of 4 x 16 unit cap_cmim in common centroid with a ring of dummies at the bottom, 28 rows of the kit's fixed npn13G2 cell above it (L and R units interleaved in each row, R drawn mirrored, dummies at the row ends), the four cascodes at the top, and a field of Metal5 trunks on each side. It measures 0.165 mm² (signoff's figure ifband_core.area_um2). `make layout` writes build/layout/ifband_core.gds, extracts it with `signoff extract`, and writes build/extracted/ifband_core_units.spice, the netlist that both configurations simulate: Magic's, with the schematic's selft=0 put back on each npn13G2 unit and the shorted dummies left out (design notes 1.19). Neither file is committed.
+
+## 5 Commands
+
+The commands below run the filter, the layout and the regression.
 
 | Command | What it does |
 |---|---|
 | `make tb CORNER=slow TEMP=-40` | the tone bench of the whole filter at one corner, through `signoff sim` |
-| `make test` | the trim tool's and the benches' tests (pytest), then `signoff run signoff/ifband.toml`, a table of each bench's CPU time, and signoff/pending |
+| `make layout` | draws and extracts the core (section 4); the benches need it first |
+| `make test` | the trim tool's and the benches' tests (pytest), `make layout`, `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault), `signoff run signoff/ifband.toml`, a table of each bench's CPU time, and signoff/pending |
 
-`make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
+`make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
-Two long runs stay outside CI. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. `make hold-mc` runs the hold bench on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
+Two long runs stay outside CI. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml gives the core no layout, so `make crossings` simulates the schematic core, and its figures in design notes 1.18 are the schematic's. `make hold-mc` runs the hold bench (on the extracted core, after `make layout`) on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
 
-## 5 Tools
+## 6 Tools
 
-The project needs ngspice, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice, KLayout (with the kit's PCells), Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/ifband_core.toml includes the project's own signoff/ifband_core.limits.toml, which the lock does not hold yet. SIGNOFF OPEN means that every failing item is on the pending list.
 
 `make lock` copies the locked limits from the shared folder into signoff/. CI never copies them and `signoff run` compares the two.
