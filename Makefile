@@ -22,13 +22,14 @@ pytest:
 # the whole filter on the extracted core. The CPU table is printed
 # whatever the verdict, so a failing run still shows what each bench cost.
 CORE_CONFIG := signoff/ifband_core.toml
+CORE_OUT    := build/signoff/ifband_core
 signoff:
 	signoff run $(CORE_CONFIG); core=$$?; \
-	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(OUT); \
+	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(CORE_OUT) $(OUT); \
 	test $$core = 0 && exit $$status || exit $$core
 
 cpu:
-	$(PYTHON) -m benches.cpu $(OUT)
+	$(PYTHON) -m benches.cpu $(CORE_OUT) $(OUT)
 
 pending:
 	@echo "signoff/pending:"

@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------
 # cpu.py  CPU time of every bench run, from its log
 # ---------------------------------------------------------------
-"""python3 -m benches.cpu FOLDER
+"""python3 -m benches.cpu FOLDER [FOLDER ...]
 
-Tabulates the cpu_s line that each run under a signoff output folder
-printed: the command benches count themselves and their ngspice
+Tabulates the cpu_s line that each run under one or more signoff output
+folders printed: the command benches count themselves and their ngspice
 sessions, the decks their own ngspice process.
 """
 
@@ -15,15 +15,18 @@ from pathlib import Path
 CPU = re.compile(r"^cpu_s = (\S+)", re.M)
 
 
-def table(folder):
+def table(*folders):
     rows = {}
-    for log in sorted(Path(folder).glob("**/spec/*/*/*.log")):
-        found = CPU.findall(log.read_text(errors="replace"))
-        if found:
-            run = log.parent.relative_to(log.parents[2])
-            rows[run] = rows.get(run, 0.0) + float(found[-1])
-    if not rows:
-        sys.exit(f"no cpu_s line in any run log under {folder}")
+    for folder in folders:
+        found_here = False
+        for log in sorted(Path(folder).glob("**/spec/*/*/*.log")):
+            found = CPU.findall(log.read_text(errors="replace"))
+            if found:
+                found_here = True
+                run = log.parent.relative_to(log.parents[2])
+                rows[run] = rows.get(run, 0.0) + float(found[-1])
+        if not found_here:
+            sys.exit(f"no cpu_s line in any run log under {folder}")
     print(f"{'bench/run':44s} {'CPU s':>9s}")
     for run, seconds in rows.items():
         print(f"{str(run):44s} {seconds:9.1f}")
@@ -31,9 +34,9 @@ def table(folder):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m benches.cpu FOLDER")
-    table(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: python3 -m benches.cpu FOLDER [FOLDER ...]")
+    table(*sys.argv[1:])
 
 
 if __name__ == "__main__":

@@ -107,6 +107,22 @@ idle                        typ                         19
 startup                     3 corners                   16 to 18
 ==========================  ==========================  ==============================
 
+With the core drawn (section 1.19), the clean-clone run of ``make test`` on commit 8791bb0 (2026-12-23, 8 cores) took 1578 s, with 161.7 CPU-minutes in the filter's benches and the figures below; the core's own configuration (DRC 19 s, LVS and extraction 39 s, its layout fault 77 s, three core_lag runs of 1.5 s) and ``make layout`` (about 1 minute) come on top.
+
+==========================  ==========================  ==============================
+Bench                       Runs in a sign-off          CPU s a run
+==========================  ==========================  ==============================
+trim                        20 samples at typ           126 to 187
+hold                        3 corners                   425 to 444
+thd                         3 corners, 20 and 40 uA     365 to 502
+tone                        3 corners                   324 to 438
+noise                       slow, -40 and 85 C          169 and 176
+offset                      40 samples at typ           23 to 33
+idle                        typ                         21
+startup                     3 corners                   16
+core_lag                    3 corners                   1.5
+==========================  ==========================  ==============================
+
 The core, output, ports and servo decks are design benches that no locked row uses, and signoff does not run them. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
@@ -221,6 +237,19 @@ ss_bcs     0            28.53           1.74      0.92     1.08     1.039
 
 Every crossing meets its rows except thd at ss_bcs (1.74 % at 20 uA). There the trim ended on F0CODE 11 and QCODE 7, and the tone bench read an in-band gain of 3.37 against 1.8 to 2.3 at the other crossings, so the output swings about 50 % further at the same input. The cause of the higher gain was not found in this cut. The case is listed in signoff/pending under ifband_crossings.
 
+With the core drawn (section 1.19) benches/crossings.toml, which includes signoff/ifband.toml, simulates the extracted core. ``make crossings JOBS=4`` after ``make layout`` on commit 8791bb0 (2026-12-23) printed the table below.
+
+=========  ===========  ==============  ========  =======  =======  =========
+Crossing   start (us)   function (dB)   THD (%)   H2 (%)   H3 (%)   VCE (V)
+=========  ===========  ==============  ========  =======  =======  =========
+fast_3v0   0            24.16           0.82      0.45     0.60     1.070
+slow_3v6   0            23.86           0.73      0.41     0.50     1.051
+ff_wcs     0            22.92           0.64      0.36     0.46     1.046
+ss_bcs     0            26.65           1.32      0.97     0.76     1.035
+=========  ===========  ==============  ========  =======  =======  =========
+
+thd is still missed at ss_bcs (1.32 %), where the trim ended on F0CODE 21 and QCODE 7 with an in-band gain of 2.81. At ff_wcs the trim took F0CODE 56 and QCODE 1, the nearest any run has come to either end of the codes.
+
 ``make hold-mc`` runs the hold bench on the nominal die and 10 mismatch samples at typ (seed 1). Each die was trimmed at 27 C and 3.3 V (F0CODE 23 to 33, QCODE 1 to 9) and held f0 within 0.41 to 1.27 % (mean 1.00 %, sigma 0.26 %) and Q within 4.29 to 9.81 % (mean 6.92 %) from -40 to 85 C and 3.0 to 3.6 V, against 3 % and 15 %. The worst f0 sits at 85 C and 3.0 V on most dies. The DAC mirrors carry 42 to 148 nA a unit and are long strong-inversion devices, not resistor-degenerated as the plan's rule asks, and this run is the measurement of what that costs: the drift of the trimmed f0 with temperature stays within half of the row on every sample.
 
 
@@ -229,15 +258,15 @@ Every crossing meets its rows except thd at ss_bcs (1.74 % at 20 uA). There the 
 
 layout/ifband_core.py draws ifband_core with klayout.db (``make layout``). The kit's fixed npn13G2 cell from sg13g2_pr.gds is placed on a 5.8 by 6.21 um pitch, at which neighbouring units share their substrate ring, in 24 rows of the 128-unit arrays (16 units of each half a row, eight rows each of the output devices, the node-1 sinks and the node-2 sinks) and 4 rows of the small arrays, each row 34 places wide with a dummy at each end and the spare places filled with dummies. L and R are interleaved and mirrored about each row's centre. The state capacitors are one 10 by 10 array of 20.37 um cap_cmim units on one Metal5 plate on VSS: 16 units for each of N1L, N1R, N2L and N2R in common centroid and a ring of 36 dummies tied to the plate. The schematic writes each capacitor as the same 16 units (16 x 20.37 um squares give 10.011 pF against 10.013 pF of the 81.65 um plate, and the kit allows at most 8 pF in one cmim). DRC and LVS are judged by ``signoff run signoff/ifband_core.toml``, with one row on the core alone: sum_phi of benches/core_lag.sp, the core without the splitter, whose input nodes sit on 16-unit diodes at Iq as the splitter's at rest.
 
-Magic's netlist loses the schematic's selft=0 on every npn13G2 unit. The first extracted core bench took 14.3 s of CPU against 2.0 s on the schematic, and with selft=0 put back it took 2.4 s and gave the same lags. ``make layout`` therefore writes build/extracted/ifband_core_units.spice from Magic's netlist with selft=0 on each of the 852 units and the 100 dummies (every terminal and the substrate on VSS) left out, and both configurations simulate that netlist (``extracted``). Every capacitor that Magic extracts stays in it. The core's cascodes and arrays are renumbered by extraction, so the core bench reads the arrays' currents off replica units at the arrays' terminal voltages, and the idle and output decks read the cascodes' VDS - VDSAT off replicas. On the schematic the replicas agree with the devices they stand for to 0.02 % (node currents 22.827 against 22.832 nA) and exactly for the margins. The offset deck takes y_L and y_R from the mirror's devices and IOUT.
+Magic's netlist loses the schematic's selft=0 on every npn13G2 unit. The first extracted core bench took 14.3 s of CPU against 2.0 s on the schematic, and with selft=0 put back it took 2.4 s and gave the same lags. ``make layout`` therefore writes build/extracted/ifband_core_units.spice from Magic's netlist with selft=0 on each of the 852 units and the 100 dummies (every terminal and the substrate on VSS) left out, and both configurations simulate that netlist (``extracted``). Every capacitor that Magic extracts stays in it. The core's cascodes and arrays are renumbered by extraction, so the core bench reads the arrays' currents off replica units at the arrays' terminal voltages, and the idle and output decks read the cascodes' VDS - VDSAT off replicas. On the schematic the replicas agree with the devices they stand for to 0.02 % (node currents 22.827 against 22.832 nA) and exactly for the margins. The offset deck takes y_L and y_R from the mirror's devices and IOUT. The design decks run on the extracted core as well (``signoff sim signoff/ifband.toml servo --corner typ,slow,fast``, ``ports`` and ``output``): the servo's phase margin read 81.9, 83.2 and 79.9 deg as on the schematic, IOUT's output resistance 0.28 MΩ at typ (0.14 to 0.62 MΩ) against 0.34 MΩ, and the y_R cascode's margin 0.069 V. The output deck feeds the core with fixed bias currents, which put the extracted core's f0 at 1.78 MHz, so its 2 MHz tone falls off the peak (gain 0.68) and its harmonics are not comparable with those of section 1.17.
 
 Five draws were made, each measured by the command given.
 
 Draw 1: Metal4 buses 0.8 um apart with VSS on three tracks, bases low and collectors high. ``signoff sim signoff/ifband_core.toml core --corner typ,slow,fast`` read sum_phi 0.0172, 0.0166 and 0.0171 rad against 0.015, C_node 13.98 pF on N1L against 11.96 pF on the schematic, and f0 1.759 MHz at typ. Cause: the SH1L bus lay 0.25 um from the ycR bus of the row below (35.6 fF) and beside SH1R (21.1 fF), and the node buses of the two halves lay side by side.
 
-Draw 2: VSS on a Metal5 bus over the emitters, seven tracks, each shifted base beside the node that its shift junction returns on (which moves with it), and the halves' bus order swapped from row to row. sum_phi read 0.0118, 0.0119 and 0.0110 rad. On the whole filter ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 1.04 % (H2 0.19 %, H3 0.90 %) against 0.74 % on the schematic, while the tone bench read 24.60 dB and the hold bench 0.80 % and 7.55 %. Cause: the wiring bridged the halves, N1L to N1R by 266 fF and N2L to N2R by 235 fF, and coupled the nodes to the yc cascode sources, which swing with the logarithm of the output current, by 200 to 273 fF. The same thd run on a copy of that netlist without its N1L-N1R and N2L-N2R capacitors read 0.59 % (H3 0.43 %), so the bridging, not the nodes' added load, set the distortion, as the class-AB sinks' own base-collector capacitance does in section 1.15.
+Draw 2: VSS on a Metal5 bus over the emitters, eight tracks 0.7 um apart, each shifted base beside the node that its shift junction returns on (which moves with it), and the halves' bus order swapped from row to row. sum_phi read 0.0118, 0.0119 and 0.0110 rad. On the whole filter ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 1.04 % (H2 0.19 %, H3 0.90 %) against 0.74 % on the schematic, while the tone bench read 24.60 dB and the hold bench 0.80 % and 7.55 %. Cause: the wiring bridged the halves, N1L to N1R by 266 fF and N2L to N2R by 235 fF, and coupled the nodes to the yc cascode sources, which swing with the logarithm of the output current, by 200 to 273 fF. The same thd run on a copy of that netlist without its N1L-N1R and N2L-N2R capacitors read 0.59 % (H3 0.43 %), so the bridging, not the nodes' added load, set the distortion, as the class-AB sinks' own base-collector capacitance does in section 1.15.
 
-Draw 3: a VSS line on every row boundary and the yc buses 1.5 um from the node buses cut the node-to-yc coupling to 25 to 52 fF, but N1L-N1R still read 239 fF, from the Metal3 lines of the sinks' collectors crossing the other half's bus (about 0.5 fF a crossing).
+Draw 3: a VSS line on every row boundary and the yc buses 1.5 um from the node buses cut the node-to-yc coupling to 25 to 52 fF, but N1L-N1R still read 239 fF. Magic run on the npn13G2 block alone (the capacitor array cut from the GDS) put 158 fF of it in the block: 44 fF in the small rows, where the two halves' node buses lay side by side, and most of the rest where the Metal3 lines of the sinks' collectors cross the other half's bus, about 0.5 fF a crossing if the crossings carry all of it.
 
 Draw 4: R units mirrored about the ring's centre line, so L buses lie low and R buses high and no line of one half crosses a bus of the other, the output devices and the two sinks each in rows of their own, and in the capacitor array a VSS strap between the two straps of every channel and a VSS strip between every two plates of a row. The bridging fell to 72 fF (N1) and 71 fF (N2), about 50 fF of each in the capacitor array, whose path was not found. ``signoff sim signoff/ifband.toml thd --corner typ,slow,fast`` read THD 0.74, 0.74 and 0.78 % at 20 uA and 0.81, 0.67 and 0.83 % at 40 uA. But ``signoff sim signoff/ifband_core.toml core_lag --corner typ,slow,fast`` read sum_phi 0.0152 rad at typ (0.0147 to 0.0152): the shifted-base buses of the small rows lay 0.22 um from the boundary VSS lines, and SH1L carried 89 fF against 45 fF in draw 2.
 

@@ -15,13 +15,13 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz).
+The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0; on the schematic core the output resistance read 0.34 MΩ at typ (0.14 to 0.82 MΩ) and the levels and input resistances were the same to 0.01 kΩ.
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IIN | current in | signal input at one VBE (0.631 V at typ, 0.729 V at slow, 0.541 V at fast), 3.10 kΩ at typ (2.83 to 3.35 kΩ over the corners); no DC may be drawn from it |
-| IOUT | current out | y_L − y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.34 MΩ at typ (0.14 to 0.82 MΩ) against 2.6 to 4.1 kΩ of that input |
+| IOUT | current out | y_L − y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.28 MΩ at typ (0.14 to 0.62 MΩ) against 2.6 to 4.1 kΩ of that input |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
@@ -29,7 +29,7 @@ The macro's pins are listed below. IIN and IOUT both rest at one VBE, because th
 
 The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The core is drawn (section 4): it passes the kit's DRC and LVS in `signoff run signoff/ifband_core.toml`, which ends SIGNOFF PASS, and every bench of signoff/ifband.toml simulates its extracted netlist. The other blocks are not drawn and run from their schematics, so signoff labels each row of the whole filter "met on the schematic"; in the table below "extracted" means that the core is the extracted one and every other block the schematic.
 
-The "extracted" column is from one run of `make layout` and `make signoff` on the working tree of this commit (2026-12-23, 8 cores, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 159.1 CPU-minutes for the filter's benches). The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
+The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2026-12-23, 8 cores, 1578 s in all, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 161.7 CPU-minutes for the filter's benches; an earlier run of `make layout` and `make signoff` on the same tree gave the same figures). The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Extracted core | Schematic core | Bench, corners | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The "extracted" column is from one run of `make layout` and `make signoff` on th
 | thd_40ua (stretch) | 1 % at 40 uA | 0.83 % at typ, 0.77 % at slow, 0.86 % at fast | 0.86, 0.80 and 0.96 % | thd, each corner | met |
 | dynamic_range_62 (stretch) | at least 62 dB | 61.21 dB at 85 C, 63.39 dB at −40 C | 61.66 and 63.84 dB | noise, slow | missed at 85 C |
 
-The drawn core's wiring adds 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor (design notes 1.19), so the trim takes F0CODE 37 at typ where the schematic took 26, and 54 to 55 of the 63 codes at slow. The core's configuration and its row sum_phi are the project's own (signoff/ifband_core.limits.toml), not yet locked. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`, schematic core) the thd row is missed at ss_bcs, and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
+The drawn core's wiring adds 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor (design notes 1.19), so the trim takes F0CODE 37 at typ where the schematic took 26, and 54 to 55 of the 63 codes at slow. The core's configuration and its row sum_phi are the project's own (signoff/ifband_core.limits.toml), not yet locked. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core), and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
 
 ## 4 Layout
 
@@ -66,11 +66,11 @@ The commands below run the filter, the layout and the regression.
 |---|---|
 | `make tb CORNER=slow TEMP=-40` | the tone bench of the whole filter at one corner, through `signoff sim` |
 | `make layout` | draws and extracts the core (section 4); the benches need it first |
-| `make test` | the trim tool's and the benches' tests (pytest), `make layout`, `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault), `signoff run signoff/ifband.toml`, a table of each bench's CPU time, and signoff/pending |
+| `make test` | the trim tool's and the benches' tests (pytest), `make layout`, `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault), `signoff run signoff/ifband.toml`, a table of each bench's CPU time in both runs, and signoff/pending |
 
 `make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
-Two long runs stay outside CI. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml gives the core no layout, so `make crossings` simulates the schematic core, and its figures in design notes 1.18 are the schematic's. `make hold-mc` runs the hold bench (on the extracted core, after `make layout`) on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
+Two long runs stay outside CI. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml includes signoff/ifband.toml, so `make crossings` simulates the extracted core and needs `make layout` first (design notes 1.18 gives its figures on the schematic core and on the extracted one). `make hold-mc` runs the hold bench on the extracted core too on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
 
 ## 6 Tools
 
