@@ -124,8 +124,8 @@ DUMMY = "dummy"  # all three terminals on the substrate rail (VSS)
 # capacitor nodes:
 # - L node buses lie low and R node buses high, so no Metal3 line of one
 #   half crosses a bus of the other, and the halves' wiring is equal;
-# - a VSS line runs on every row boundary, and in the small rows VSS lines
-#   part the nets that swing with the signal's logarithm (the cascode
+# - a VSS line runs between every two rows and below the first, and in
+#   the small rows VSS lines part the nets that swing with the signal's logarithm (the cascode
 #   sources cx and yc) from the nodes and shifted bases;
 # - the rows of 128-unit arrays carry VSS on a Metal5 bus over the
 #   emitters, so their Metal4 holds only node and yc buses;
@@ -134,7 +134,7 @@ DUMMY = "dummy"  # all three terminals on the substrate rail (VSS)
 #   beside UL), which moves with it and so draws no current through the
 #   coupling.
 SHIELD = "VSS"
-LOW, HIGH = -2.36, 2.81  # lowest and highest bus, 0.22 um inside the boundary lines
+LOW, HIGH = -2.36, 2.81  # lowest and highest bus, 0.22 um inside the VSS lines of the 128-unit rows
 ROW_OUT = ({"QoutL": 16, "QoutR": 16}, {"N1L": [LOW], "ycR": [-0.565], "ycL": [1.015], "N1R": [HIGH]})
 ROW_AB1 = ({"Qab1L": 16, "Qab1R": 16}, {"N1L": [LOW], "N1R": [HIGH]})
 ROW_AB2 = ({"Qab2L": 16, "Qab2R": 16}, {"N2L": [LOW], "N2R": [HIGH]})

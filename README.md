@@ -29,7 +29,7 @@ The macro's pins are listed below. IIN and IOUT both rest at one VBE, because th
 
 The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The core is drawn (section 4): it passes the kit's DRC and LVS in `signoff run signoff/ifband_core.toml`, which ends SIGNOFF PASS, and every bench of signoff/ifband.toml simulates its extracted netlist. The other blocks are not drawn and run from their schematics, so signoff labels each row of the whole filter "met on the schematic"; in the table below "extracted" means that the core is the extracted one and every other block the schematic.
 
-The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2026-12-23, 8 cores, 1578 s in all, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 161.7 CPU-minutes for the filter's benches; an earlier run of `make layout` and `make signoff` on the same tree gave the same figures). The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
+The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2026-12-23, 8 cores, 1578 s in all, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 161.7 CPU-minutes for the filter's benches; an earlier run of `make layout` and `make signoff` on the same tree gave the same figures). A second clean-clone run, of commit 1e6917e (which changed only the CPU table and the documents), gave the same figures in 1846 s and 195.4 CPU-minutes: every bench took about a fifth more CPU time on the same machine, so the 30-minute budget is met by one run and missed by the other. The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Extracted core | Schematic core | Bench, corners | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2
 | thd_40ua (stretch) | 1 % at 40 uA | 0.83 % at typ, 0.77 % at slow, 0.86 % at fast | 0.86, 0.80 and 0.96 % | thd, each corner | met |
 | dynamic_range_62 (stretch) | at least 62 dB | 61.21 dB at 85 C, 63.39 dB at −40 C | 61.66 and 63.84 dB | noise, slow | missed at 85 C |
 
-The drawn core's wiring adds 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor (design notes 1.19), so the trim takes F0CODE 37 at typ where the schematic took 26, and 54 to 55 of the 63 codes at slow. The core's configuration and its row sum_phi are the project's own (signoff/ifband_core.limits.toml), not yet locked. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core), and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
+The drawn core's wiring adds about 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor (design notes 1.19), so the trim takes F0CODE 37 at typ where the schematic took 26, and 54 to 55 of the 63 codes at slow. The core's configuration and its row sum_phi are the project's own (signoff/ifband_core.limits.toml), not yet locked. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core and on the extracted one), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core), and that case is listed in signoff/pending. The planted fault that cuts the PTAT's start-up device is caught by the startup row.
 
 ## 4 Layout
 
