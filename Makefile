@@ -18,14 +18,20 @@ test: pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first (DRC, LVS, its own row and its layout fault), then
-# the whole filter on the extracted core. The CPU table is printed
-# whatever the verdict, so a failing run still shows what each bench cost.
+# The drawn core (DRC, LVS, its own row and its layout fault) and the
+# whole filter on the extracted core are judged side by side, as they
+# share nothing but the extracted netlist; the core's log follows the
+# filter's. The CPU table is printed whatever the verdicts, so a failing
+# run still shows what each bench cost.
 CORE_CONFIG := signoff/ifband_core.toml
 CORE_OUT    := build/signoff/ifband_core
+CORE_LOG    := build/ifband_core.signoff.log
 signoff:
-	signoff run $(CORE_CONFIG); core=$$?; \
-	signoff run $(CONFIG); status=$$?; $(PYTHON) -m benches.cpu $(CORE_OUT) $(OUT); \
+	@mkdir -p build
+	signoff run $(CORE_CONFIG) > $(CORE_LOG) 2>&1 & core_pid=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core_pid; core=$$?; cat $(CORE_LOG); \
+	$(PYTHON) -m benches.cpu $(CORE_OUT) $(OUT); \
 	test $$core = 0 && exit $$status || exit $$core
 
 cpu:

@@ -264,13 +264,13 @@ Five draws were made, each measured by the command given.
 
 Draw 1: Metal4 buses 0.8 um apart with VSS on three tracks, bases low and collectors high. ``signoff sim signoff/ifband_core.toml core --corner typ,slow,fast`` read sum_phi 0.0172, 0.0166 and 0.0171 rad against 0.015, C_node 13.98 pF on N1L against 11.96 pF on the schematic, and f0 1.759 MHz at typ. Cause: the SH1L bus lay 0.25 um from the ycR bus of the row below (35.6 fF) and beside SH1R (21.1 fF), and the node buses of the two halves lay side by side.
 
-Draw 2: VSS on a Metal5 bus over the emitters, eight tracks 0.7 um apart, each shifted base beside the node that its shift junction returns on (which moves with it), and the halves' bus order swapped from row to row. sum_phi read 0.0118, 0.0119 and 0.0110 rad. On the whole filter ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 1.04 % (H2 0.19 %, H3 0.90 %) against 0.74 % on the schematic, while the tone bench read 24.60 dB and the hold bench 0.80 % and 7.55 %. Cause: the wiring bridged the halves, N1L to N1R by 266 fF and N2L to N2R by 235 fF, and coupled the nodes to the yc cascode sources, which swing with the logarithm of the output current, by 200 to 273 fF. The same thd run on a copy of that netlist without its N1L-N1R and N2L-N2R capacitors read 0.59 % (H3 0.43 %), so the bridging, not the nodes' added load, set the distortion, as the class-AB sinks' own base-collector capacitance does in section 1.15.
+Draw 2: VSS on a Metal5 bus over the emitters, eight tracks 0.7 um apart, each shifted base beside the node that its shift junction returns on (which moves with it), and the halves' bus order swapped from row to row. The same command read sum_phi 0.0118, 0.0119 and 0.0110 rad. On the whole filter ``signoff sim signoff/ifband.toml thd --corner typ`` read THD 1.04 % (H2 0.19 %, H3 0.90 %) against 0.74 % on the schematic, while the tone bench read 24.60 dB and the hold bench 0.80 % and 7.55 %. Cause: the wiring bridged the halves, N1L to N1R by 266 fF and N2L to N2R by 235 fF, and coupled the nodes to the yc cascode sources, which swing with the logarithm of the output current, by 200 to 273 fF. The same thd run on a copy of that netlist without its N1L-N1R and N2L-N2R capacitors read 0.59 % (H3 0.43 %), so the bridging, not the nodes' added load, set the distortion, as the class-AB sinks' own base-collector capacitance does in section 1.15.
 
 Draw 3: a VSS line on every row boundary and the yc buses 1.5 um from the node buses cut the node-to-yc coupling to 25 to 52 fF, but N1L-N1R still read 239 fF. Magic run on the npn13G2 block alone (the capacitor array cut from the GDS) put 158 fF of it in the block: 44 fF in the small rows, where the two halves' node buses lay side by side, and most of the rest where the Metal3 lines of the sinks' collectors cross the other half's bus, about 0.5 fF a crossing if the crossings carry all of it.
 
 Draw 4: R units mirrored about the ring's centre line, so L buses lie low and R buses high and no line of one half crosses a bus of the other, the output devices and the two sinks each in rows of their own, and in the capacitor array a VSS strap between the two straps of every channel and a VSS strip between every two plates of a row. The bridging fell to 72 fF (N1) and 71 fF (N2), about 50 fF of each in the capacitor array, whose path was not found. ``signoff sim signoff/ifband.toml thd --corner typ,slow,fast`` read THD 0.74, 0.74 and 0.78 % at 20 uA and 0.81, 0.67 and 0.83 % at 40 uA. But ``signoff sim signoff/ifband_core.toml core_lag --corner typ,slow,fast`` read sum_phi 0.0152 rad at typ (0.0147 to 0.0152): the shifted-base buses of the small rows lay 0.22 um from the boundary VSS lines, and SH1L carried 89 fF against 45 fF in draw 2.
 
-Draw 5 (the committed layout): the small rows stand on rings of their own at a 7.11 um pitch (pSD rings abutting), so the VSS lines between them lie 0.67 um from each row's outer bus. SH1L carries 62 fF, and the same core_lag command read sum_phi 0.0115 to 0.0123 rad. The extracted nodes carry 1.79 to 1.84 pF (N1) and 1.25 pF (N2) of wiring, 90 % of it to VSS, so the core bench (``signoff sim signoff/ifband.toml core --corner typ``, extracted core) reads C_node 13.95 and 12.81 pF against 11.96 and 11.50 pF on the schematic, an untrimmed f0 of 1.776 MHz against 2.008 MHz and Q 9.96 against 10.07, and the trim takes a higher F0CODE (section 3 of the README).
+Draw 5 (the committed layout): the small rows stand on rings of their own at a 7.11 um pitch (pSD rings abutting), so the VSS lines between them lie 0.67 um from each row's outer bus. SH1L carries 62 fF, and the same core_lag command read sum_phi 0.0115 to 0.0123 rad. The extracted nodes carry 1.79 to 1.84 pF (N1) and 1.25 pF (N2) of wiring, over 80 % of it to VSS, so the core bench (``signoff sim signoff/ifband.toml core --corner typ``, extracted core) reads C_node 13.95 and 12.81 pF against 11.96 and 11.50 pF on the schematic, an untrimmed f0 of 1.776 MHz against 2.008 MHz and Q 9.96 against 10.07, and the trim takes a higher F0CODE (section 3 of the README).
 
 
 2 Attempts at missed limits

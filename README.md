@@ -29,7 +29,7 @@ The macro's pins are listed below. IIN and IOUT both rest at one VBE, because th
 
 The whole filter (PTAT, both DACs, splitter, core, output offset servo and output mirror) runs as transistors at the typical, slow and fast corners, and every row of the specification has its bench. The core is drawn (section 4): it passes the kit's DRC and LVS in `signoff run signoff/ifband_core.toml`, which ends SIGNOFF PASS, and every bench of signoff/ifband.toml simulates its extracted netlist. The other blocks are not drawn and run from their schematics, so signoff labels each row of the whole filter "met on the schematic"; in the table below "extracted" means that the core is the extracted one and every other block the schematic.
 
-The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2026-12-23, 8 cores, 1578 s in all, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 161.7 CPU-minutes for the filter's benches; an earlier run of `make layout` and `make signoff` on the same tree gave the same figures). A second clean-clone run, of commit 1e6917e (which changed only the CPU table and the documents), gave the same figures in 1846 s and 195.4 CPU-minutes: every bench took about a fifth more CPU time on the same machine, so the 30-minute budget is met by one run and missed by the other. The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
+The "extracted" column is from `make test` on a clean clone of commit 8791bb0 (2026-12-23, 8 cores, 1578 s in all, SIGNOFF PASS for the core and SIGNOFF OPEN for the filter, 161.7 CPU-minutes for the filter's benches; an earlier run of `make layout` and `make signoff` on the same tree gave the same figures). Two more clean-clone runs, of commits 1e6917e and 19bb0ae (which changed only the CPU table and the documents), gave the same figures in 1846 s and 1830 s, with 195.4 and 191.4 CPU-minutes: every bench took about a fifth more CPU time on the same machine, and those runs missed the 30-minute budget by half a minute. Since then the core's configuration runs beside the filter's instead of before it, which takes about 2.5 minutes off the wall time. The "schematic" column is from `make test` on a clean clone of commit c9554ed (2026-12-23, 1526 s, 179.7 CPU-minutes), before the core was drawn. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Extracted core | Schematic core | Bench, corners | Status |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The commands below run the filter, the layout and the regression.
 |---|---|
 | `make tb CORNER=slow TEMP=-40` | the tone bench of the whole filter at one corner, through `signoff sim` |
 | `make layout` | draws and extracts the core (section 4); the benches need it first |
-| `make test` | the trim tool's and the benches' tests (pytest), `make layout`, `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault), `signoff run signoff/ifband.toml`, a table of each bench's CPU time in both runs, and signoff/pending |
+| `make test` | the trim tool's and the benches' tests (pytest), `make layout`, then side by side `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault; its log follows) and `signoff run signoff/ifband.toml`, a table of each bench's CPU time in both runs, and signoff/pending |
 
 `make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
