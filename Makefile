@@ -7,8 +7,10 @@ TEMP   ?= 27
 SEED   ?= 7
 CONFIG := signoff/ifband.toml
 OUT    := build/signoff/ifband
+EXTRACTED := build/extracted/ifband_core_units.spice
 
-.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc model layout datasheet
+.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc model \
+        model-records layout datasheet
 
 # ---------------------------------------------------------------
 # regression
@@ -48,14 +50,14 @@ lock:
 # ---------------------------------------------------------------
 # design runs
 # ---------------------------------------------------------------
-tb:
+tb: $(EXTRACTED)
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at temp=$(TEMP)
 
 # one mismatch die at typical, trimmed by the production procedure
 trim:
 	$(PYTHON) -m trim --seed $(SEED)
 
-core:
+core: $(EXTRACTED)
 	signoff sim $(CONFIG) core --corner typ
 
 # lag, THD and amplitude study of the core, outside CI
@@ -75,7 +77,7 @@ JOBS      ?= 2
 # binding row's 20 uA alone. signoff sim exits 1 on a missed row as on a
 # failed run, so its status is ignored and the table's count of failed
 # runs sets the target's.
-crossings:
+crossings: $(EXTRACTED)
 	@mkdir -p build/crossings
 	@for bench in $(BENCHES); do \
 	  case $$bench in thd) at="--at ipeak=2e-5" ;; *) at="" ;; esac; \
@@ -85,7 +87,7 @@ crossings:
 	$(PYTHON) -m benches.runs crossings build/crossings $(CROSSINGS) $(BENCHES)
 
 # mismatch samples of the hold bench at typical, seed fixed
-hold-mc:
+hold-mc: $(EXTRACTED)
 	signoff sim $(CONFIG) hold --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS) \
 	  --out build/hold_mc || true
 	$(PYTHON) -m benches.runs hold build/hold_mc
@@ -101,22 +103,53 @@ hold-mc:
 # changed (every capacitor that Magic extracted stays). A layout that
 # does not match its schematic leaves no netlist: signoff run's lvs check
 # then fails on the drawing, and the models configuration on the missing
-# netlist.
+# netlist. The netlist is also removed when its npn13G2 units differ in
+# number from those the script drew, which it writes to
+# build/layout/ifband_core.units.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-EXTRACTED   := build/extracted/ifband_core_units.spice
 layout:
 	@mkdir -p build/layout build/extracted
-	@rm -f $(EXTRACTED)
+	@rm -f $(EXTRACTED) build/layout/ifband_core.units
 	$(KLAYOUT_ENV) klayout -zz -r layout/ifband_core.py
 	@if signoff extract signoff/ifband_core.toml ifband_core -D extracted=; then \
 	  sed -E '/ npn13g2 /{/ VSS VSS VSS VSS npn13g2 /d; s/$$/ selft=0/}' \
 	    build/extracted/ifband_core.spice > $(EXTRACTED); \
 	  units=$$(grep -c ' npn13g2 .*selft=0$$' $(EXTRACTED)); \
+	  drawn=$$(cat build/layout/ifband_core.units); \
 	  echo "make layout: $(EXTRACTED) holds $$units npn13G2 units"; \
-	  test "$$units" = 852 || { rm -f $(EXTRACTED); echo "make layout: the schematic has 852"; exit 1; }; \
+	  test "$$units" = "$$drawn" || { rm -f $(EXTRACTED); echo "make layout: the drawing has $${drawn:-no unit count}"; exit 1; }; \
 	else \
 	  echo "make layout: the layout does not match its schematic, so no extracted netlist"; \
 	fi
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The extracted core is remade when the layout script or the core's
+# netlist is newer, so a fresh clone can run any simulating target alone.
+$(EXTRACTED): layout/ifband_core.py spice/ifband_core.spice
+	$(MAKE) layout
+	@test -f $@
+
+# ---------------------------------------------------------------
+# model
+# ---------------------------------------------------------------
+# The model bench runs the block simulations at typical and writes the
+# model's parameters into its run folder; the self-checking bench is
+# built on them. Both fail loudly: signoff sim on a missed or unmeasured
+# row, vvp on any figure of the check.
+MODEL_OUT    := build/model
+MODEL_PARAMS := $(MODEL_OUT)/spec/model/typ/model_parameters.txt
+model: $(EXTRACTED)
+	signoff sim $(CONFIG) model --corner typ --out $(MODEL_OUT)
+	@test -s $(MODEL_PARAMS) || { echo "make model: no $(MODEL_PARAMS)"; exit 1; }
+	iverilog -g2012 -o $(MODEL_OUT)/ifband_tb.vvp \
+	  $$(awk '{printf "-Pifband_tb.%s=%s ", toupper($$1), $$2}' $(MODEL_PARAMS)) \
+	  model/ifband.sv model/ifband_tb.sv
+	vvp -n $(MODEL_OUT)/ifband_tb.vvp
+
+# Long records of the model at typical, written to doc/records/ with the
+# command that made them: THD against amplitude, the spectrum of a 20 uA
+# tone and the trim over mismatch draws.
+MODEL_SAMPLES ?= 200
+model-records: model
+	$(PYTHON) -m benches.model_records thd --parameters $(MODEL_PARAMS)
+	$(PYTHON) -m benches.model_records spectrum --parameters $(MODEL_PARAMS)
+	$(PYTHON) -m benches.model_records trim --parameters $(MODEL_PARAMS) --samples $(MODEL_SAMPLES)

@@ -17,20 +17,23 @@ CPU = re.compile(r"^cpu_s = (\S+)", re.M)
 
 def table(*folders):
     rows = {}
+    empty = []
     for folder in folders:
-        found_here = False
+        before = len(rows)
         for log in sorted(Path(folder).glob("**/spec/*/*/*.log")):
             found = CPU.findall(log.read_text(errors="replace"))
             if found:
-                found_here = True
                 run = log.parent.relative_to(log.parents[2])
                 rows[run] = rows.get(run, 0.0) + float(found[-1])
-        if not found_here:
-            sys.exit(f"no cpu_s line in any run log under {folder}")
+        if len(rows) == before:
+            empty.append(folder)
     print(f"{'bench/run':44s} {'CPU s':>9s}")
     for run, seconds in rows.items():
         print(f"{str(run):44s} {seconds:9.1f}")
     print(f"{'total, CPU minutes':44s} {sum(rows.values()) / 60:9.1f}")
+    # a folder with no cpu_s line fails, after the table of the others
+    if empty:
+        sys.exit("no cpu_s line in any run log under " + ", ".join(empty))
 
 
 def main():

@@ -44,7 +44,7 @@ BERR   deviation 0       V = abs(i(VIP)/v(design) - 1)
 BSTART share    0        V = abs(v(xptat.startup) - v(xptat.nmos_gate))/r_sense/v(design)
 
 .control
-save i(VIP) v(design) v(deviation) v(share)
+save v(supply) i(VIP) v(design) v(deviation) v(share)
 
 * fast ramp
 * A start later than the window counts as none, since the limit is 20 us.
@@ -65,6 +65,9 @@ if fast_us lt 0
 end
 set fast_ok = $&fast_ok
 set fast_us = $&fast_us
+
+* waveform of the fast ramp, for the datasheet
+wrdata startup_10us.txt v(supply) i(vip) v(design)
 
 * slow ramp
 * The step is held at 1 us because longer steps stall the npn thermal nodes.

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------
 # Runs in KLayout with the kit's PCell library:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ifband_core.py
-# Writes build/layout/ifband_core.gds and doc/ifband_core_layout.png.
+# Writes build/layout/ifband_core.gds, its npn13G2 unit count in
+# build/layout/ifband_core.units, and doc/ifband_core_layout.png.
 #
 # Floor plan, bottom to top:
 #   capacitor array   4 x 16 unit cap_cmim in common centroid, dummy ring
@@ -21,6 +22,7 @@ import pya
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 GDS = os.path.join(ROOT, "build/layout/ifband_core.gds")
+UNITS = os.path.join(ROOT, "build/layout/ifband_core.units")
 PNG = os.path.join(ROOT, "doc/ifband_core_layout.png")
 U = 1000  # database units per um
 
@@ -125,8 +127,9 @@ DUMMY = "dummy"  # all three terminals on the substrate rail (VSS)
 # - L node buses lie low and R node buses high, so no Metal3 line of one
 #   half crosses a bus of the other, and the halves' wiring is equal;
 # - a VSS line runs between every two rows and below the first, and in
-#   the small rows VSS lines part the nets that swing with the signal's logarithm (the cascode
-#   sources cx and yc) from the nodes and shifted bases;
+#   the small rows VSS lines part the nets that swing with the signal's
+#   logarithm (the cascode sources cx and yc) from the nodes and shifted
+#   bases;
 # - the rows of 128-unit arrays carry VSS on a Metal5 bus over the
 #   emitters, so their Metal4 holds only node and yc buses;
 # - a shifted-base bus lies between the row's edge and the node that its
@@ -511,6 +514,11 @@ for xt in all_trunk_x("VSS"):
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
 print(f"wrote {GDS}: {sum(count.values())} npn13G2 units, {4 * 16} capacitor units")
+
+# the count that make layout expects in the extracted netlist
+with open(UNITS, "w") as f:
+    f.write(f"{sum(count.values())}\n")
+print(f"wrote {UNITS}")
 
 view = pya.LayoutView()
 view.load_layout(GDS, "sg13g2")
