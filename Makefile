@@ -145,6 +145,11 @@ model: $(EXTRACTED)
 	  model/ifband.sv model/ifband_tb.sv
 	vvp -n $(MODEL_OUT)/ifband_tb.vvp
 
+# The datasheet from the last make test (both configurations' runs), the
+# model's records in doc/records/ and the layout plot.
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
 # Long records of the model at typical, written to doc/records/ with the
 # command that made them: THD against amplitude, the spectrum of a 20 uA
 # tone and the trim over mismatch draws.

@@ -273,6 +273,26 @@ Draw 4: R units mirrored about the ring's centre line, so L buses lie low and R 
 Draw 5 (the committed layout): the small rows stand on rings of their own at a 7.11 um pitch (pSD rings abutting), so the VSS lines between them lie 0.67 um from each row's outer bus. SH1L carries 62 fF, and the same core_lag command read sum_phi 0.0115 to 0.0123 rad. The extracted nodes carry 1.79 to 1.84 pF (N1) and 1.25 pF (N2) of wiring, over 80 % of it to VSS, so the core bench (``signoff sim signoff/ifband.toml core --corner typ``, extracted core) reads C_node 13.95 and 12.81 pF against 11.96 and 11.50 pF on the schematic, an untrimmed f0 of 1.776 MHz against 2.008 MHz and Q 9.96 against 10.07, and the trim takes a higher F0CODE (section 3 of the README).
 
 
+1.20 The real-number model
+--------------------------
+
+model/ifband.sv integrates the four capacitor nodes of section 1 of the architecture in the voltage domain with Heun's method at a fixed 1 ns step, one line a term. A shifted base lags its state by tau = C_k Vt/I_k, about 0.4 ns, far below a period but also below the step, so the model takes it to first order (S = V - tau dV/dt, with the slope of the last evaluation) instead of as a state of its own, which would need a step below tau. Its parameters come from three block runs of the model bench (benches/model.py) at each corner, none of them the whole filter: ifband_ptat with both DACs at codes 26 and 6 into sources at the levels of the core's nodes (If1 to If4, Iq, with a PTAT dVBE check), one npn13G2 unit at 0.25 and 1 uA (Vt) and at 35 nA and 0.5 uA (current gain), and an .ac of ifband_core at 2 MHz with each node pair driven in antiphase and the other pair held by 1 F (C1, C2 and the two lags). The whole filter's .ac at the same codes gives the transistors' f0 that model_f0 compares. The model's f0 came closer to the transistors' in three steps, each measured by ``signoff sim signoff/ifband.toml model --corner typ`` and listed below.
+
+========================================================  ============  ============  ==============
+Core run for C1 and C2                                    C1, C2 (pF)   f0 error      Q (model)
+========================================================  ============  ============  ==============
+core and servo, bench bias currents                       14.67, 12.83  +0.68 %       11.32
+core and servo fed by the PTAT and both DACs              14.71, 12.87  +0.35 %       11.44
+the same, with the arrays' base currents in the model     14.71, 12.87  +0.26 %       9.86
+========================================================  ============  ============  ==============
+
+The core bench's C_node (13.95 and 12.81 pF at 200 MHz) misses three loads that act at f0: the Miller share of the output devices' base-collector capacitance, since the cascode sources ycL and ycR move against node 1 below their pole near 80 MHz; the servo's 128-unit sense arrays on node 1; and the drains of the DACs' return sinks. With all three the model bench read model_f0 = 0.26, 0.31 and 0.14 % at typ, slow and fast (``--corner typ,slow,fast``), with the model's Q at 9.86, 9.93 and 10.20 against the transistors' 9.54, 9.54 and 9.86 at the same codes. The base currents (current gain 782 for a state unit and 773 for a cross unit at typ) take about 0.17 from 1/Q and 0.1 % from f0. The model leaves out the capacitance that bridges the halves and the feed-forward of the cross devices' base-emitter junctions, which is where the rest of its Q differs.
+
+``make model`` runs the model bench at typ and then model/ifband_tb.sv, which predicts f0, Q and the gain at f0 from the same parameters (the quiescent states from the node balance, then the determinant of the linearised equations, a quadratic in s) and measures them on a step's ringing and a tone at the predicted f0. It read f0 -0.001 %, Q -0.002 % and gain -0.016 % from the prediction. A copy of the model with If3 raised by 10 % (a scratch run, not kept) failed it on Q (-8.7 %) and gain (-8.7 %) with exit status 1.
+
+The planted core fault (tests/faults/core_shift_junction_short.patch) draws the left half's node-1 shift junction with 6 units against its 8-unit cross device, in the netlist and the layout script alike. ``signoff sim signoff/ifband.toml core --corner typ`` read the extracted core's f0 1.903 MHz against 1.776 MHz with Q and sum_phi nearly unchanged (9.99, 0.0128 rad), LVS matched 918 devices, and in ``signoff run signoff/ifband.toml --only faults`` model_f0 read 6.36 to 6.52 % over the three corners against 0.14 to 0.31 % on the clean core. The Makefile's check of the extracted unit count now takes the count from the layout script, which checks its own against the schematic's, because the fault's core has 850 units.
+
+
 2 Attempts at missed limits
 ===========================
 
