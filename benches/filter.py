@@ -26,17 +26,13 @@ class Corner:
         self.temp = float(environ["SIGNOFF_TEMP"] if temp is None else temp)
 
 
-def deck(corner, name, sources, klu=True):
+def deck(corner, name, sources):
     """Writes the macro in its fixture with the bench's input sources into iin."""
-    # KLU takes about a third less CPU time than the default solver for an
-    # operating point, an .ac sweep or a transient of the whole filter, with
-    # the same sweep to 4e-6; .noise needs the default solver.
     lines = [
         f"nickel-ifband {name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT / 'benches/fixture.sp'}",
-        *([".option klu"] if klu else []),
         "",
         "* input",
         *sources,
@@ -47,9 +43,9 @@ def deck(corner, name, sources, klu=True):
     return path
 
 
-def open_die(corner, name, sources, vdd=None, temp=None, klu=True):
+def open_die(corner, name, sources, vdd=None, temp=None):
     """One ngspice session on the deck, at the corner or the given condition."""
-    session = Session(deck(corner, name, sources, klu), corner.folder / f"{name}.log")
+    session = Session(deck(corner, name, sources), corner.folder / f"{name}.log")
     die = Die(session, corner.vdd if vdd is None else vdd, corner.temp if temp is None else temp)
     return session, die
 

@@ -8,9 +8,6 @@ ifband idle bench
 * short log
 .option noinit
 
-* KLU, a third less CPU time than the default solver on the whole filter
-.option klu
-
 * design dVBE
 * nf_npn13g2 is the kit's npn13G2 emission coefficient.
 .param nf_npn13g2 = 1.018

@@ -58,7 +58,13 @@ def transfer(time, current_in, current_out, freqs=SWEEP):
 
 
 def response(image, name="pulse"):
-    """f0, Q and peak gain from the pulse response, as the trim reads an .ac sweep."""
-    time, current_in, current_out = run(image, name, mode="pulse", amp=PULSE_AMP, width=PULSE_WIDTH,
-                                        stop=PULSE_STOP, every=2)
-    return measure(SWEEP, transfer(time, current_in, current_out))
+    """f0, Q and peak gain from the pulse response, as the trim reads an .ac sweep.
+
+    A die drawn with mismatch starts away from its DC point and drifts by
+    more than the pulse's ringing (tens of nA against about 5 nA), so the
+    same run without the pulse is subtracted, which leaves the small-signal
+    response around the drift."""
+    settings = dict(width=PULSE_WIDTH, stop=PULSE_STOP, every=2)
+    time, current_in, current_out = run(image, name, mode="pulse", amp=PULSE_AMP, **settings)
+    _, _, drift = run(image, f"{name}_rest", mode="pulse", amp=0.0, **settings)
+    return measure(SWEEP, transfer(time, current_in, current_out - drift))

@@ -151,7 +151,7 @@ def main():
     corner = Corner()
 
     # trimmed as in production test, then moved to the row's condition
-    session, die = open_die(corner, "noise", SOURCES, vdd=TRIM_VDD, temp=TRIM_TEMP, klu=False)
+    session, die = open_die(corner, "noise", SOURCES, vdd=TRIM_VDD, temp=TRIM_TEMP)
     with session:
         result = trim(die)
         die.condition(corner.vdd, corner.temp)

@@ -8,9 +8,6 @@ ifband output offset bench
 * short log
 .option noinit
 
-* KLU, a third less CPU time than the default solver on the whole filter
-.option klu
-
 * design values
 * nf_npn13g2 is the kit's npn13G2 emission coefficient, so Vt here is the
 * core's own. Volts stand for amperes on ip_design and if1_design.

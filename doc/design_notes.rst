@@ -123,6 +123,8 @@ startup                     3 corners                   16
 core_lag                    3 corners                   1.5
 ==========================  ==========================  ==============================
 
+The model bench adds three runs (29 to 44 s of CPU each on an idle machine), and its planted core fault adds a ``make layout`` of the fault's copy and three more model runs, about two minutes of wall time after the rows. KLU was tried as the solver of every whole-filter session and deck except the noise bench's, because it took a third less CPU time for an operating point with its .ac sweep (6.5 s against 9.5 s) and for a 6 us transient (37.7 s against 56.1 s), with the same sweep to 3.4e-6. In ``make signoff`` on commit 9307a3d the total fell to 89.0 CPU-minutes, but KLU met a singular matrix in the operating points of 12 of the 20 trim samples, 2 of the 3 hold runs, 3 of the 40 offset samples and the faulted core's model run at fast, where gmin and source stepping and the transient fallback all failed, so it was dropped again.
+
 The core, output, ports and servo decks are design benches that no locked row uses, and signoff does not run them. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
@@ -290,7 +292,19 @@ The core bench's C_node (13.95 and 12.81 pF at 200 MHz) misses three loads that 
 
 ``make model`` runs the model bench at typ and then model/ifband_tb.sv, which predicts f0, Q and the gain at f0 from the same parameters (the quiescent states from the node balance, then the determinant of the linearised equations, a quadratic in s) and measures them on a step's ringing and a tone at the predicted f0. It read f0 -0.001 %, Q -0.002 % and gain -0.016 % from the prediction. A copy of the model with If3 raised by 10 % (a scratch run, not kept) failed it on Q (-8.7 %) and gain (-8.7 %) with exit status 1.
 
-The planted core fault (tests/faults/core_shift_junction_short.patch) draws the left half's node-1 shift junction with 6 units against its 8-unit cross device, in the netlist and the layout script alike. ``signoff sim signoff/ifband.toml core --corner typ`` read the extracted core's f0 1.903 MHz against 1.776 MHz with Q and sum_phi nearly unchanged (9.99, 0.0128 rad), LVS matched 918 devices, and in ``signoff run signoff/ifband.toml --only faults`` model_f0 read 6.36 to 6.52 % over the three corners against 0.14 to 0.31 % on the clean core. The Makefile's check of the extracted unit count now takes the count from the layout script, which checks its own against the schematic's, because the fault's core has 850 units.
+The planted core fault (tests/faults/core_shift_junction_short.patch) draws the left half's node-1 shift junction with 6 units against its 8-unit cross device, in the netlist and the layout script alike. ``signoff sim signoff/ifband.toml core --corner typ`` read the extracted core's f0 1.903 MHz against 1.776 MHz with Q and sum_phi nearly unchanged (9.99, 0.0128 rad), LVS matched 918 devices, and in a run of ``signoff run signoff/ifband.toml --only faults`` (stopped after this fault's run had ended) model_f0 read 6.36 to 6.52 % over the three corners against 0.14 to 0.31 % on the clean core. In ``make signoff`` on commit d7026eb both faults of the filter's configuration were caught (faults 2 of 2) and the core's layout fault too. The Makefile's check of the extracted unit count now takes the count from the layout script, which checks its own against the schematic's, because the fault's core has 850 units.
+
+
+1.21 Long records of the model
+------------------------------
+
+``make model-records`` runs the model bench at typ and then benches/model_records.py, which writes three records to doc/records/ with the command that made each in its first line. Each runs the model on the parameters of that model run; each die is trimmed by the production search (trim/search.py) on the model's pulse response, read on the trim's .ac grid. The figures below are from the run of 2026-12-23 on the working tree after commit 9307a3d (the model bench read model_f0 = 0.263 % at typ).
+
+- THD against amplitude (model_thd.csv), 5 to 60 uA at 2.000 MHz after the model's trim to F0CODE 37 and QCODE 6 (f0 2.0047 MHz, Q 9.857): THD 0.007 % at 5 uA, 0.054 % at 20 uA and 0.155 % at 60 uA, all H3. The gain at f0 falls from 1.78 at 5 uA to 1.51 at 20 uA and 1.17 at 60 uA. In scratch runs of the same die (not kept), the gain held at 2.138 at every amplitude with the base currents left out, and fell to 1.68 at 20 uA with the lag left out, so the model's compression is the base currents' and the lag works against it. The transistors instead gain more with the signal (finding 29 of the review of the drawn core), from terms the model leaves out.
+- The spectrum of a 20 uA tone (model_spectrum.csv): odd harmonics only, H3 at -65.3 dBc and H5 at -87.6 dBc.
+- The trim over 200 mismatch draws (model_trim.csv, seeds 1 to 200, ``--jobs 7``, 15 minutes on 8 cores). Each term of a translinear loop carries its Is ratio, with 10 % sigma a kit instance averaged over the units of the loop, the PTAT moves every current together by 1.8 %, and each node keeps a return-pair residual of 0.6 % of If1. Every draw trimmed: F0CODE 23 to 46 (mean 36.7, sigma 3.8) and QCODE 2 to 10 (mean 5.5, sigma 1.3), with f0 within -0.52 and +0.51 % of 2 MHz and Q within -2.4 and +2.4 % of 10. The transistors' untrimmed Q spreads wider (QCODE down to 1 on the 20 typical samples, finding 27), because their return pairs' residuals are larger than the model's draw.
+
+Failure. The first trim record ended 87 of 200 draws outside 1 % in f0 or 5 % in Q, with Q up to 63 and a second peak near 1 MHz on some codes. A draw starts from the nominal rest voltages, away from its own DC point, and its output drifted by 10 to 30 nA over the 30 us record, more than the ringing of the pulse (about 5 nA), so the DFT read the drift. Fix: the model's pulse response subtracts the same run without the pulse (benches/model_sim.py), which leaves the small-signal response around the drift; on the nominal die the two agree to the last digit (model_f0 0.263 % before and after). The model has no output servo, so a draw keeps its output offset (0.41 uA on seed 35); a log-domain core is linear in its currents, so the offset does not move f0 or Q beyond the base currents' share.
 
 
 2 Attempts at missed limits

@@ -15,7 +15,8 @@ The table below carries each finding of the architecture's design review, the fi
 2    unequal unit counts on one base give IOUT        high      equal counts on every capacitor-node base         tone (gain), idle (power)                  thd gain 2.15; power 0.311 mW, met
      twelve times too large
 3    array junctions leave f0 9 to 12 % low           high      If1 sized for C_node; f0 law 62 + code           f0_trimmed at slow; model_f0               C_node 11.97 and 11.50 pF; f0_trimmed met
-                                                                                                                                                            at slow (1.20 %); no model yet
+                                                                                                                                                            at slow (1.20 %); model_f0 0.26, 0.31 and
+                                                                                                                                                            0.14 % with C1, C2 of the drawn core (notes 1.20)
 4    f0 range held one sigma of mismatch              medium    PTAT of 8 against 64 units; re-centred law       trim_f0_residual                           met on 20 samples (worst 0.48 %)
 5    search ends one code short of the nearest        medium    keep every measured code, end on the nearest,    tests/test_trim.py                         passes; see note 1
                                                                 measure code 0 when every bit is rejected
@@ -68,10 +69,10 @@ The table below carries the findings of the review of the revised plan, with the
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 #    Failing case                                     Severity  Fix                                              Test or run                                Status
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
-19   a netlist-only core fault cannot move            high      the core fault patches the netlist and the       model_f0 under the planted core fault      not built: waits for the model (signoff/pending);
-     model_f0 once the core is drawn                            layout script alike, build = "make layout"                                                  the core is drawn (design notes 1.19)
-20   the drawn core's configuration has no locked     medium    copy the lock's three corners; limits file       signoff run of signoff/ifband_core.toml    built with the lock's three corners; its limits
-     limits file                                                locked after the core is drawn                                                              file is the project's until the lock's owner locks it
+19   a netlist-only core fault cannot move            high      the core fault patches the netlist and the       model_f0 under the planted core fault      caught: model_f0 6.36 to 6.52 % with the node-1
+     model_f0 once the core is drawn                            layout script alike, build = "make layout"                                                  shift junction 2 units short (design notes 1.20)
+20   the drawn core's configuration has no locked     medium    copy the lock's three corners; limits file       signoff run of signoff/ifband_core.toml    the lock holds its kind, kit and corners; the
+     limits file                                                locked after the core is drawn                                                              row sum_phi stands in signoff/ifband_core.toml
 21   a sum of lags over every shifted base cannot     high      the sum covers the loop's bases (node-1 and      core bench: sum_phi_rad; thd               sum 0.0097, 0.0101 and 0.0087 rad at typ,
      be met                                                     node-2 cross terms of one half)                                                             slow and fast (design notes 1.14); 0.0115 to
                                                                                                                                                             0.0123 rad on the extracted core (core_lag)

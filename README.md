@@ -56,7 +56,7 @@ The commands below run the filter, the layout and the regression.
 
 `make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
-Three long runs stay outside CI. `make model-records` runs `make model` and then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.20 gives their figures. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml includes signoff/ifband.toml, so `make crossings` simulates the extracted core and needs `make layout` first (design notes 1.18 gives its figures on the schematic core and on the extracted one). `make hold-mc` runs the hold bench on the extracted core too on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
+Three long runs stay outside CI. `make model-records` runs `make model` and then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml includes signoff/ifband.toml, so `make crossings` simulates the extracted core and needs `make layout` first (design notes 1.18 gives its figures on the schematic core and on the extracted one). `make hold-mc` runs the hold bench on the extracted core too on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
 
 ## 6 Tools
 
