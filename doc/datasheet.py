@@ -150,7 +150,9 @@ def row_table(config, run_text):
                 margin = f"{row['max'] - worst:.4g}"
             elif "min" in row:
                 margin = f"{worst - row['min']:.4g}"
-        corners = ", ".join(row.get("corners", CORNERS))
+        # the corners that the run gave values at, in the lock's order
+        seen = {re.split(r"[ ,]", where)[0] for where, _ in values.get(row["name"], [])}
+        corners = ", ".join(corner for corner in CORNERS if corner in seen) or "no values"
         samples = f"{row['samples']} samples" if "samples" in row else "nominal die"
         kind = "stretch" if row.get("stretch") else "binding"
         where = entry["where"] or corners

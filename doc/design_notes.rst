@@ -125,6 +125,23 @@ core_lag                    3 corners                   1.5
 
 The model bench adds three runs (29 to 44 s of CPU each on an idle machine), and its planted core fault adds a ``make layout`` of the fault's copy and three more model runs, about two minutes of wall time after the rows. KLU was tried as the solver of every whole-filter session and deck except the noise bench's, because it took a third less CPU time for an operating point with its .ac sweep (6.5 s against 9.5 s) and for a 6 us transient (37.7 s against 56.1 s), with the same sweep to 3.4e-6. In ``make signoff`` on commit 9307a3d the total fell to 89.0 CPU-minutes, but KLU met a singular matrix in the operating points of 12 of the 20 trim samples, 2 of the 3 hold runs, 3 of the 40 offset samples and the faulted core's model run at fast, where gmin and source stepping and the transient fallback all failed, so it was dropped again.
 
+The clean-clone run of ``.ci/run`` on commit 00d43ef (2026-12-23, 8 cores, on a machine that ran nothing else) took 781 s in all and 76.2 CPU-minutes in the benches of both configurations, with the figures below; the filter's rows took 681 s of wall time and its two faults 70 s. The CPU times of the earlier runs above were taken on machines that other runs were loading, which is why the same benches read up to twice as long there.
+
+==========================  ==========================  ==============================
+Bench                       Runs in a sign-off          CPU s a run
+==========================  ==========================  ==============================
+trim                        20 samples at typ           60 to 80
+hold                        3 corners                   174 to 176
+thd                         3 corners, 20 and 40 uA     182 to 231
+tone                        3 corners                   171 to 234
+noise                       slow, -40 and 85 C          74 and 82
+model                       3 corners                   36 to 49
+offset                      40 samples at typ           9 to 14
+idle                        typ                         12
+startup                     3 corners                   8 to 9
+core_lag                    3 corners                   1.0 to 1.2
+==========================  ==========================  ==============================
+
 The core, output, ports and servo decks are design benches that no locked row uses, and signoff does not run them. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
