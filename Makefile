@@ -9,7 +9,7 @@ CONFIG := signoff/ifband.toml
 OUT    := build/signoff/ifband
 EXTRACTED := build/extracted/ifband_core_units.spice
 
-.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc model \
+.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc trim-range thd-mc model \
         model-records layout datasheet
 
 # ---------------------------------------------------------------
@@ -54,7 +54,7 @@ tb: $(EXTRACTED)
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at temp=$(TEMP)
 
 # one mismatch die at typical, trimmed by the production procedure
-trim:
+trim: $(EXTRACTED)
 	$(PYTHON) -m trim --seed $(SEED)
 
 core: $(EXTRACTED)
@@ -86,11 +86,28 @@ crossings: $(EXTRACTED)
 	done
 	$(PYTHON) -m benches.runs crossings build/crossings $(CROSSINGS) $(BENCHES)
 
-# mismatch samples of the hold bench at typical, seed fixed
+# mismatch samples of the hold bench at typical and slow, seed fixed
 hold-mc: $(EXTRACTED)
-	signoff sim $(CONFIG) hold --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS) \
+	signoff sim $(CONFIG) hold --corner typ,slow --samples $(SAMPLES) --seed 1 -j $(JOBS) \
 	  --out build/hold_mc || true
 	$(PYTHON) -m benches.runs hold build/hold_mc
+
+# The trim bench at slow and at fast on mismatch samples (seed fixed);
+# the table gives both codes' mean +- 3 sigma against their ends, and the
+# status is 1 when a code comes within two of an end or a run fails.
+TRIM_SAMPLES ?= 20
+trim-range: $(EXTRACTED)
+	signoff sim $(CONFIG) trim --corner slow,fast --samples $(TRIM_SAMPLES) --seed 1 -j $(JOBS) \
+	  --out build/trim_range || true
+	$(PYTHON) -m benches.runs samples trim build/trim_range
+
+# the thd bench (20 and 40 uA, production trim) on mismatch samples at
+# typical; the rows' amplitudes are given, since a row without samples
+# passes none to the sample runs
+thd-mc: $(EXTRACTED)
+	signoff sim $(CONFIG) thd --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS) \
+	  --at ipeak=2e-5,4e-5 --out build/thd_mc || true
+	$(PYTHON) -m benches.runs samples thd build/thd_mc
 
 # ---------------------------------------------------------------
 # layout

@@ -11,6 +11,9 @@ from trim.runner import Die, Session
 ROOT = Path(__file__).resolve().parents[1]
 F0_TARGET = 2.0e6
 Q_TARGET = 10.0
+# production test trims every die at this supply and temperature
+TRIM_VDD = 3.3
+TRIM_TEMP = 27
 
 
 class Corner:
@@ -73,6 +76,11 @@ def print_trim(result):
     figure("q_code", result.q_code)
     figure("f0_mhz", result.f0 / 1e6)
     figure("q", result.q)
+    # 1 where a code ran out with its value still on the far side of the target
+    figure("f0_railed", int(result.f0_railed))
+    figure("q_railed", int(result.q_railed))
+    for line in result.railed():
+        print(f"* {line}", flush=True)
 
 
 def print_cpu():

@@ -8,7 +8,7 @@
 .include spice/ifband_top.spice
 
 .param f0code = 26
-.param qcode  = 6
+.param qcode  = 7
 .func  bit(code, n) {floor(code/pwr(2, n)) - 2*floor(code/pwr(2, n + 1))}
 
 * supply through 1 Ohm

@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import asdict, dataclass
 
 NOMINAL_F0_CODE = 26
-NOMINAL_Q_CODE = 6
+NOMINAL_Q_CODE = 7
 LAG_HZ = 2.0e6           # the lags and node capacitances are read at the target f0
 SPLITTER_IQ_RATIO = 8    # u_L u_R = (8 I_IQ)^2: two bias units at I_IQ against 16-unit diodes
 

@@ -28,9 +28,9 @@ from .spectrum import harmonics, thd, window
 ROOT = Path(__file__).resolve().parents[1]
 RECORDS = ROOT / "doc/records"
 
-# DAC laws around the nominal codes of the block runs (26 and 6)
+# DAC laws around the nominal codes of the block runs (26 and 7)
 F0_UNITS, F0_NOMINAL = 62, 26
-Q_UNITS, Q_NOMINAL = 14, 6
+Q_UNITS, Q_NOMINAL = 9, 7
 
 TONE = 2.0e6
 SETTLE = 20e-6

@@ -10,10 +10,8 @@ import numpy as np
 from trim.measure import MeasureError, check_sweep, read_table
 from trim.runner import SessionError, trim
 
-from .filter import Corner, figure, open_die, print_cpu, print_trim
+from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
 
-TRIM_VDD          = 3.3
-TRIM_TEMP         = 27
 PEAK              = 20e-6
 BAND              = 200e3
 MARGIN            = 50e3

@@ -16,7 +16,7 @@ IREF   0           resistor    1u
 XRREF  resistor    0 0         ifband_ptat_resistor
 BDVBE  dvbe_design 0           V = {nf_npn13g2}*8.617333e-5*(temper + 273.15)*ln(8)
 BIP    ip_design   0           V = v(dvbe_design)*1u/v(resistor)
-BIF1   if1_design  0           V = {(62 + f0code)/76}*v(ip_design)
+BIF1   if1_design  0           V = {(62 + f0code)/dac_f0_input_units}*v(ip_design)
 
 * rest state at typ
 * A mismatch sample can stall for many minutes in gmin stepping from a cold

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 """python3 -m benches.runs crossings FOLDER CORNERS BENCH ...
 python3 -m benches.runs hold FOLDER
+python3 -m benches.runs samples BENCH FOLDER
 
 Reads the figures that each run under a signoff sim output folder
 printed and tabulates them. A run that is missing, logged an error or
@@ -25,6 +26,7 @@ NEEDED = {
     "tone":    ["selectivity_db"],
     "thd":     ["thd_pct", "h2_pct", "h3_pct", "vce_max_v"],
     "hold":    ["f0_error_pct", "q_error_pct"],
+    "trim":    ["f0_code", "q_code", "f0_error_pct", "q_error_pct", "f0_railed", "q_railed"],
 }
 CROSSING_COLUMNS = ["start_us", "selectivity_db", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "cpu_s"]
 HOLD_COLUMNS = ["f0_code", "q_code", "f0_error_pct", "f0_worst_temp", "f0_worst_vdd",
@@ -92,14 +94,15 @@ def crossings(folder, corners, benches):
 
 def hold(folder):
     runs = sorted((Path(folder) / "spec" / "hold").glob("*"))
-    rows, failed, errors = [], 0, {"f0_error_pct": [], "q_error_pct": []}
+    rows, failed, errors = [], 0, {}
     for run in runs:
         figures, status = read_run(run, "hold")
         failed += status != "ok"
         rows.append([run.name, *(cell(figures, column) for column in HOLD_COLUMNS), status])
         if status == "ok" and "_sample_" in run.name:
-            for name, values in errors.items():
-                values.append(figures[name])
+            corner = run.name.split("_sample_")[0]
+            for name in ("f0_error_pct", "q_error_pct"):
+                errors.setdefault((corner, name), []).append(figures[name])
     if not runs:
         failed += 1
         rows.append([str(folder), *("-" for column in HOLD_COLUMNS), "failed: no run"])
@@ -107,13 +110,77 @@ def hold(folder):
     print_table(["run", *HOLD_COLUMNS, "status"], rows)
     print(f"{len(rows) - failed} of {len(rows)} runs printed their figures")
 
-    # spread of the mismatch samples alone
-    for name, values in errors.items():
+    # spread of each corner's mismatch samples alone
+    for (corner, name), values in sorted(errors.items()):
         if len(values) > 1:
-            print(f"{name}: {len(values)} samples, mean {statistics.mean(values):.3f}, "
+            print(f"{corner} {name}: {len(values)} samples, mean {statistics.mean(values):.3f}, "
                   f"sigma {statistics.stdev(values):.3f}, least {min(values):.3f}, greatest {max(values):.3f}")
         else:
-            print(f"{name}: {len(values)} sample printed it, no spread")
+            print(f"{corner} {name}: {len(values)} sample printed it, no spread")
+    return failed
+
+
+# ---------------------------------------------------------------
+# trim and thd on mismatch samples
+# ---------------------------------------------------------------
+
+SAMPLE_COLUMNS = {
+    "trim": ["f0_code", "q_code", "f0_mhz", "q", "f0_error_pct", "q_error_pct", "f0_railed", "q_railed",
+             "cpu_s"],
+    "thd":  ["f0_code", "q_code", "gain", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "cpu_s"],
+}
+# each code's ends, and the codes a range must keep to spare at each
+CODE_ENDS = {"f0_code": (0, 63), "q_code": (0, 15)}
+SPARE = 2
+
+
+def samples(bench, folder):
+    """One row per run, then each corner's spread: for trim the codes' mean
+    and mean +- 3 sigma against their ends, for thd each figure's. A code
+    whose mean +- 3 sigma comes within SPARE of an end counts as a failure."""
+    # typ_sample_3, or typ_sample_3_ipeak_2e-05 in a sweep: each corner and
+    # swept value is a group of its own
+    def group_and_number(run):
+        corner, _, rest = run.name.partition("_sample_")
+        number, _, swept = rest.partition("_")
+        return corner + (f" {swept}" if swept else ""), int(number)
+
+    runs = sorted((Path(folder) / "spec" / bench).glob("*_sample_*"), key=group_and_number)
+    columns = SAMPLE_COLUMNS[bench]
+    rows, failed, by_corner = [], 0, {}
+    for run in runs:
+        figures, status = read_run(run, bench)
+        failed += status != "ok"
+        rows.append([run.name, *(cell(figures, column) for column in columns), status])
+        if status == "ok":
+            by_corner.setdefault(group_and_number(run)[0], []).append(figures)
+    if not runs:
+        failed += 1
+        rows.append([str(folder), *("-" for column in columns), "failed: no run"])
+    print_table(["run", *columns, "status"], rows)
+    print(f"{len(rows) - failed} of {len(rows)} runs printed their figures")
+
+    spread = []
+    for corner, results in sorted(by_corner.items()):
+        names = list(CODE_ENDS) if bench == "trim" else [c for c in columns if c not in ("cpu_s", "f0_code", "q_code")]
+        for name in names:
+            values = [figures[name] for figures in results if name in figures]
+            if len(values) < 2:
+                spread.append([corner, name, len(values), *("-" * 6)] + (["-"] if name in CODE_ENDS else []))
+                continue
+            mean, sigma = statistics.mean(values), statistics.stdev(values)
+            row = [corner, name, len(values), f"{mean:.2f}", f"{sigma:.2f}", f"{min(values):.4g}",
+                   f"{max(values):.4g}", f"{mean - 3 * sigma:.1f}", f"{mean + 3 * sigma:.1f}"]
+            if name in CODE_ENDS:
+                low, high = CODE_ENDS[name]
+                inside = mean - 3 * sigma >= low + SPARE and mean + 3 * sigma <= high - SPARE
+                row.append(f"{low} to {high}: {'inside' if inside else 'OUTSIDE'} with {SPARE} to spare")
+                failed += not inside
+            spread.append(row)
+    if spread:
+        print()
+        header = ["group", "figure", "n", "mean", "sigma", "least", "greatest", "-3 sigma", "+3 sigma"]
+        print_table(header + ["ends"] if bench == "trim" else header, spread)
     return failed
 
 
@@ -123,6 +190,8 @@ def main():
         failed = crossings(arguments[1], arguments[2].split(","), arguments[3:])
     elif arguments[:1] == ["hold"] and len(arguments) == 2:
         failed = hold(arguments[1])
+    elif arguments[:1] == ["samples"] and len(arguments) == 3 and arguments[1] in SAMPLE_COLUMNS:
+        failed = samples(arguments[1], arguments[2])
     else:
         sys.exit(__doc__.strip().split("\n\n")[0])
     sys.exit(1 if failed else 0)

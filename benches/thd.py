@@ -6,7 +6,7 @@ import os
 
 from trim.runner import trim
 
-from .filter import Corner, figure, open_die, print_cpu, print_trim
+from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
 from .spectrum import harmonics, read_wave, thd, window
 
 TONE = 2.0e6
@@ -59,10 +59,14 @@ def vce(collector, emitter):
 def main():
     corner = Corner()
     peak = float(os.environ["SIGNOFF_IPEAK"])
-    session, die = open_die(corner, "thd", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {TONE})"])
     nodes = sorted({node for pair in VCE.values() for node in pair if node})
+
+    # trimmed as in production test, then moved to the row's condition
+    session, die = open_die(corner, "thd", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {TONE})"],
+                            vdd=TRIM_VDD, temp=TRIM_TEMP)
     with session:
         result = trim(die)
+        die.condition(corner.vdd, corner.temp)
         stop = SETTLE + CYCLES / TONE
         session.run("save i(vout) " + " ".join(f"v({node})" for node in nodes),
                     f"tran 5n {stop} {SETTLE} 5n")

@@ -6,7 +6,7 @@ import math
 
 from trim.runner import trim
 
-from .filter import Corner, figure, open_die, print_cpu, print_trim
+from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
 from .spectrum import amplitude, read_wave, window
 
 INBAND = 2.0e6
@@ -20,9 +20,11 @@ def main():
     corner = Corner()
     sources = [f"IIN 0 iin dc 0 ac 1 sin(0 {TONE} {INBAND})",
                f"IIN2 0 iin dc 0 sin(0 {TONE} {OUTBAND})"]
-    session, die = open_die(corner, "tone", sources)
+    # trimmed as in production test, then moved to the row's condition
+    session, die = open_die(corner, "tone", sources, vdd=TRIM_VDD, temp=TRIM_TEMP)
     with session:
         result = trim(die)
+        die.condition(corner.vdd, corner.temp)
         stop = SETTLE + CYCLES / OUTBAND
         session.run(f"tran 5n {stop} {SETTLE} 5n", "linearize i(vout)", "wrdata tone.txt i(vout)")
 

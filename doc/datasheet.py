@@ -26,7 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 RUNS = {"ifband": ROOT / "build/signoff/ifband", "ifband_core": ROOT / "build/signoff/ifband_core"}
-CONFIGS = {"ifband": ["signoff/ifband.limits.toml"],
+CONFIGS = {"ifband": ["signoff/ifband.limits.toml", "signoff/ifband.toml"],
            "ifband_core": ["signoff/ifband_core.limits.toml", "signoff/ifband_core.toml"]}
 CORNERS = ["typ", "slow", "fast"]
 CORNER_TEXT = {"typ": "typical (tt, 3.3 V, 27 C)", "slow": "slow (ss and wcs, 3.0 V, -40 C)",
@@ -172,7 +172,7 @@ def plot_response(path):
         before = wave(RUNS["ifband"] / f"spec/model/{corner}/filter_ac.txt", 2)
         after = wave(RUNS["ifband"] / f"spec/hold/{corner}/held_27c_3.3v.txt", 2)
         axis.plot(before[:, 0] / 1e6, 20 * np.log10(np.abs(before[:, 1])), "--", color=COLOURS[corner],
-                  label=f"{corner}, codes 26 and 6")
+                  label=f"{corner}, codes 26 and 7")
         axis.plot(after[:, 0] / 1e6, 20 * np.log10(np.abs(after[:, 1])), color=COLOURS[corner],
                   label=f"{corner}, trimmed")
     axis.set_xlabel("frequency (MHz)")
@@ -354,7 +354,7 @@ The macro's pins are listed below. The levels and resistances are from `signoff 
 
 ## 3 Electrical characteristics
 
-Each row of the specification and the core's own row are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
+Each row of the specification and the project's own rows (servo_pm of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
@@ -362,12 +362,12 @@ Each row of the specification and the core's own row are listed below with the w
 
 ## 4 Trim
 
-The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 6, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. Both codes are static pins. The code laws are listed below.
+The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. Both codes are static pins. The code laws are listed below.
 
 | DAC | Law | Nominal code | Step |
 |---|---|---|---|
-| f0, 6 bits | I_0 = (62 + F0CODE)/81 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
-| Q, 4 bits | If3 = I_0 (14 + QCODE)/220, If4 = If3/5 | 6 | 7.1 % to 3.4 % of If3 |
+| f0, 6 bits | I_0 = (62 + F0CODE)/72 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
+| Q, 4 bits | If3 = I_0 (9 + QCODE)/185, If4 = If3/5 | 7 | 11 % to 4.2 % of If3 |
 
 The hold bench of the run named above trimmed the nominal die of each corner at 27 C and 3.3 V, then held the codes from -40 to 85 C and 3.0 to 3.6 V. Its codes and worst errors are listed below.
 
@@ -379,7 +379,7 @@ The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE {trim_c
 
 ## 5 Typical curves
 
-The response of the whole filter at each corner, untrimmed at codes 26 and 6 at the corner's own supply and temperature (model bench), and trimmed at 27 C and 3.3 V (hold bench), from the run named above:
+The response of the whole filter at each corner, untrimmed at codes 26 and 7 at the corner's own supply and temperature (model bench), and trimmed at 27 C and 3.3 V (hold bench), from the run named above:
 
 ![response](datasheet_response.png)
 
@@ -405,7 +405,7 @@ The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.165 mm
 
 ## 7 Model
 
-model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of the arrays. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 6, C1, C2 and the lags from an .ac of ifband_core with its node loads, Vt and the current gains from a unit npn13G2. The model bench compares its f0 with the whole filter's .ac at the same codes, as listed below.
+model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of the arrays. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 7, C1, C2 and the lags from an .ac of ifband_core with its node loads, Vt and the current gains from a unit npn13G2. The model bench compares its f0 with the whole filter's .ac at the same codes, as listed below.
 
 | Corner | model f0 (MHz) | transistors' f0 (MHz) | error (%) | model Q | transistors' Q | C1 (pF) | C2 (pF) | sum of lags (rad) |
 |---|---|---|---|---|---|---|---|---|

@@ -12,15 +12,15 @@
 * ---------------------------------------------------------------
 
 * input and units
-XMIN      IQREF  IQREF  VSS    VSS  sg13_hv_nmos w=44u    l=20u   ng=44  as=8.26p    ad=8.36p    ps=60.4u    pd=60.7u  ; 44 units, so If3 = I_0/11 at code 6, 0.91 of If1/Q for the base currents' damping
-XMU14     unit14 IQREF  VSS    VSS  sg13_hv_nmos w=14u    l=20u   ng=14  as=2.96p    ad=2.66p    ps=21.92u   pd=19.32u  ; fixed part
+XMIN      IQREF  IQREF  VSS    VSS  sg13_hv_nmos w=37u    l=20u   ng=37  as=6.95p    ad=7.03p    ps=50.8u    pd=51.0u  ; 37 units, so If3 = I_0 (9 + code)/185: steps of about 6 % of Q, and codes 0 to 15 span 0.56 to 1.5 of If3 at code 7
+XMU9      unit9  IQREF  VSS    VSS  sg13_hv_nmos w=9u     l=20u   ng=9   as=1.90p    ad=1.71p    ps=14.09u   pd=12.42u  ; fixed part, with the bits for 3 sigma of the untrimmed Q at every corner
 XMU3      unit3  IQREF  VSS    VSS  sg13_hv_nmos w=8u     l=20u   ng=8   as=1.82p    ad=1.52p    ps=13.64u   pd=11.04u
 XMU2      unit2  IQREF  VSS    VSS  sg13_hv_nmos w=4u     l=20u   ng=4   as=1.06p    ad=0.76p    ps=8.12u    pd=5.52u
 XMU1      unit1  IQREF  VSS    VSS  sg13_hv_nmos w=2u     l=20u   ng=2   as=0.68p    ad=0.38p    ps=5.36u    pd=2.76u
 XMU0      unit0  IQREF  VSS    VSS  sg13_hv_nmos w=1u     l=20u   ng=1   as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * code switches
-XSW14     sum    VDD    unit14 VSS  sg13_hv_nmos w=2u     l=0.5u  ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  ; always on, same drop as the bits
+XSW9      sum    VDD    unit9  VSS  sg13_hv_nmos w=2u     l=0.5u  ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  ; always on, same drop as the bits
 XSW3      sum    Q3     unit3  VSS  sg13_hv_nmos w=2u     l=0.5u  ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XSW2      sum    Q2     unit2  VSS  sg13_hv_nmos w=2u     l=0.5u  ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XSW1      sum    Q1     unit1  VSS  sg13_hv_nmos w=2u     l=0.5u  ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u

@@ -193,6 +193,52 @@ def test_low_q_die_ends_on_code_zero():
     assert result.q == pytest.approx(10.0)
 
 
+# Dies beyond each end of each code, on the DACs' laws: f0 = 2 MHz
+# (62 + code)/(62 + need) and Q = 10 (9 + need)/(9 + code), so need is the
+# code that would meet the target, outside 0 to 63 or 0 to 15 for a die
+# the DAC cannot trim.
+
+def law_die(f0_need=26.0, q_need=7.0):
+    def measure_at(f0_code, q_code):
+        return 2.0e6 * (62 + f0_code) / (62 + f0_need), 10.0 * (9 + q_need) / (9 + q_code)
+    return measure_at
+
+
+@pytest.mark.parametrize("which, need, code, railed, words", [
+    ("f0", 72.0, 63, True, "F0CODE ran out at 63: f0 1.86567 MHz, still below"),
+    ("f0", 63.5, 63, True, "F0CODE ran out at 63: f0 1.99203 MHz, still below"),
+    ("f0", 63.0, 63, False, None),
+    ("f0", -8.0, 0, True, "F0CODE ran out at 0: f0 2.29630 MHz, still above"),
+    ("f0", 0.3, 0, False, None),
+    ("q", 20.0, 15, True, "QCODE ran out at 15: Q 12.083, still above"),
+    ("q", 15.0, 15, False, None),
+    ("q", -5.0, 0, True, "QCODE ran out at 0: Q 4.444, still below"),
+    ("q", 0.0, 0, False, None),
+])
+def test_code_at_either_end(which, need, code, railed, words):
+    result = search(law_die(**{f"{which}_need": need}))
+    assert getattr(result, f"{which}_code") == code
+    assert (result.f0_railed, result.q_railed) == (railed and which == "f0", railed and which == "q")
+    assert [words in line for line in result.railed()] == ([True] if railed else [])
+
+
+@pytest.mark.parametrize("f0_need, q_need, status, failed", [
+    (26.0, 7.0, 0, []),
+    (63.5, 7.0, 0, []),                 # ran out, but 0.4 % from 2 MHz is inside the limit
+    (72.0, 7.0, 1, ["f0 residual"]),
+    (-8.0, 7.0, 1, ["f0 residual"]),
+    (26.0, 20.0, 1, ["Q residual"]),
+    (26.0, -5.0, 1, ["Q residual"]),
+    (72.0, -5.0, 1, ["f0 residual", "Q residual"]),
+])
+def test_make_trim_fails_past_the_limits(f0_need, q_need, status, failed, capsys):
+    from trim.__main__ import judge
+    assert judge(search(law_die(f0_need, q_need))) == status
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("TRIM FAILED")]
+    assert [any(word in line for line in printed) for word in failed] == [True] * len(failed)
+    assert len(printed) == len(failed)
+
+
 def test_sweep_failure_propagates():
     def measure_at(f0_code, q_code):
         raise MeasureError("no upper -3 dB point")

@@ -4,17 +4,22 @@
 """python3 -m trim --seed 7
 
 Draws one die from the kit's mismatch models at typical process, 3.3 V
-and 27 C, trims it by the production procedure and prints both codes
-and the trimmed f0 and Q.
+and 27 C, with the extracted core of make layout, trims it by the production procedure and prints both codes
+and the trimmed f0 and Q. It says when a code ran out with its value
+still on the far side of the target, and exits with status 1 when a
+final residual is past the specification's limit (1.5 % for f0, 10 %
+for Q): such a die fails trim.
 """
 
 import argparse
 import os
+import sys
 from pathlib import Path
 
 from benches.filter import ROOT, Corner, open_die, print_trim
 from trim.runner import trim
 
+EXTRACTED = ROOT / "build/extracted/ifband_core_units.spice"
 CELLS = ["ifband_splitter", "ifband_core", "ifband_ptat", "ifband_dac_f0", "ifband_dac_q", "ifband_mirror", "ifband_servo"]
 
 # typical sections of the kit's corner libraries, with mismatch
@@ -38,8 +43,13 @@ def environment(folder, seed):
          f".include {models / 'models/sg13g2_bondpad.lib'}",
          f".option seed={seed} method=gear reltol=1e-4", ".temp 27", ".param vdd=3.3"]) + "\n")
 
+    # the core as drawn and extracted (make layout), every other block its schematic
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"no {EXTRACTED.relative_to(ROOT)}: run make layout")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS))
+    netlist.write_text("".join(
+        f".include {EXTRACTED if cell == 'ifband_core' else ROOT / 'spice' / (cell + '.spice')}\n"
+        for cell in CELLS))
 
     os.environ.update(SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     return Corner(header=header, netlist=netlist, folder=folder, vdd=3.3, temp=27)
@@ -66,6 +76,16 @@ def main():
         print(f"* F0CODE {result.f0_code:2d}, QCODE {code}: f0 {f0 / 1e6:.5f} MHz, Q {q:.3f}")
     print(f"seed = {args.seed}")
     print_trim(result)
+    sys.exit(judge(result))
+
+
+def judge(result):
+    """Prints the residuals and what is past its limit; returns the exit status."""
+    print(f"f0 residual {result.f0_error_pct:+.3f} %, Q residual {result.q_error_pct:+.3f} %")
+    failures = result.past_limit()
+    for line in failures:
+        print(f"TRIM FAILED: {line}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

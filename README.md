@@ -56,7 +56,7 @@ From `make test` on commit 00d43ef (filter run of 2026-12-23 18:50 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is shown stable by benches/servo.sp (phase margin 79.9 to 83.2 deg on the schematic core and on the extracted one, design notes 1.16 and 1.19), which no locked row uses, so CI does not run it. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core, design notes 1.18), and that case is listed in signoff/pending.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core, design notes 1.18), and that case is listed in signoff/pending.
 
 ## 4 Layout
 
@@ -76,9 +76,19 @@ The commands below run the filter, the layout and the regression.
 | `make datasheet` | writes doc/datasheet.md, its plots doc/datasheet_*.png and the results table of section 3 from the last `make test`, the model's records and the layout plot |
 | `make test` | the trim tool's and the benches' tests (pytest), `make layout`, then side by side `signoff run signoff/ifband_core.toml` (DRC, LVS, the core's lag row and its layout fault; its log follows) and `signoff run signoff/ifband.toml`, a table of each bench's CPU time in both runs, and signoff/pending |
 
-`make trim SEED=7` draws one die from the kit's mismatch models at typical, trims it by the production procedure (trim/) and prints both codes and the trimmed f0 and Q. `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
+`make trim SEED=7` draws one die from the kit's mismatch models at typical, with the extracted core, trims it by the production procedure (trim/) and prints every code it measured, both codes and the trimmed f0 and Q. It says when a code ran out (ended on 0 or on its top code with the value still on the far side of the target) and exits with status 1 when a final residual is past the specification's limit (1.5 % for f0, 10 % for Q). `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
-Three long runs stay outside CI. `make model-records` runs `make model` and then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures. `make crossings` runs the startup, tone and thd benches at four corners beyond the lock's three, which benches/crossings.toml declares: fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). Each bench's runs go under build/crossings/, thd runs at 20 uA alone, and one table of the figures ends the run. A run that crashes or prints none of its figures is listed as failed and makes the exit status nonzero. `BENCHES=startup` gives a short run. benches/crossings.toml includes signoff/ifband.toml, so `make crossings` simulates the extracted core and needs `make layout` first (design notes 1.18 gives its figures on the schematic core and on the extracted one). `make hold-mc` runs the hold bench on the extracted core too on the nominal die and 10 mismatch samples at typical (seed 1) and tabulates each sample's worst f0 and Q error and their spread (about 6 CPU-minutes a run).
+The long runs below stay outside CI. Each simulates the extracted core and remakes it first when needed; `JOBS=N` sets how many runs go side by side (2 unless set), and design notes 1.18 and 1.22 give their figures with the run that made each.
+
+| Command | What it does |
+|---|---|
+| `make trim-range` | the trim bench at slow and at fast on 20 mismatch samples each (`TRIM_SAMPLES`, seed 1), trimmed at 27 C and 3.3 V; a table of both codes' mean, sigma and mean ± 3 sigma against their ends, with status 1 when a code comes within two codes of an end |
+| `make thd-mc` | the thd bench (20 and 40 uA, production trim) on 10 mismatch samples at typical (`SAMPLES`, seed 1), with each figure's spread |
+| `make hold-mc` | the hold bench on the nominal die and 10 mismatch samples at typical and at slow (seed 1), with each sample's worst f0 and Q error and their spread at each corner |
+| `make crossings` | the startup, tone and thd benches at four corners beyond the lock's three (benches/crossings.toml): fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs); thd runs at 20 uA alone, and `BENCHES=thd CROSSINGS=ss_bcs` gives one run |
+| `make model-records` | `make model`, then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures |
+
+Each table ends with the number of runs that printed their figures; a run that crashes or prints none of them is listed as failed and makes the exit status nonzero.
 
 ## 6 Tools
 
