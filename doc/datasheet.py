@@ -342,7 +342,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 %; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
@@ -362,7 +362,7 @@ Each row of the specification and the project's own rows (servo_pm of the filter
 
 ## 4 Trim
 
-The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. Both codes are static pins. The code laws are listed below.
+The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. The result says when a code ran out (ended on 0 or its top code with the value still on the far side of the target), and a die whose final residual is past 1.5 % in f0 or 10 % in Q fails trim (`make trim` exits with status 1). Both codes are static pins. The code laws are listed below; over 20 mismatch samples each (`make trim-range`, design notes 1.22, not part of the run named above) the codes' mean +- 3 sigma spanned F0CODE 32.0 to 53.9 and QCODE 2.4 to 9.5 at slow, and F0CODE 4.6 to 19.5 and QCODE 4.1 to 13.0 at fast.
 
 | DAC | Law | Nominal code | Step |
 |---|---|---|---|

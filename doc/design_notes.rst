@@ -142,7 +142,9 @@ startup                     3 corners                   8 to 9
 core_lag                    3 corners                   1.0 to 1.2
 ==========================  ==========================  ==============================
 
-The core, output, ports and servo decks are design benches that no locked row uses, and signoff does not run them. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
+The clean-clone run of ``.ci/run`` on commit b695a39 (2026-12-23, 8 cores, nothing else running), with the new DAC laws of section 1.22, the production trim in the thd and tone benches and the servo row, took 783 s and 79.3 CPU-minutes. The servo deck adds 72 to 94 CPU-s a corner; the thd runs took 178 to 256 s, tone 197 to 209 s, hold 165 to 178 s, noise 92 and 97 s, model 45 to 54 s, and the rest as above.
+
+The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
 -----------------------
@@ -243,7 +245,7 @@ The output deck (``signoff sim signoff/ifband.toml output --corner typ``, bench 
 1.18 Crossings and mismatch of the hold bench
 ---------------------------------------------
 
-``make crossings`` runs the startup, tone and thd benches at four corners beyond the lock's three, declared in benches/crossings.toml: ff at 85 C and 3.0 V (fast_3v0), ss at -40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). One run of it on the design of sections 1.14 to 1.17 printed the table below.
+``make crossings`` runs the startup, tone and thd benches at four corners beyond the lock's three, declared in benches/crossings.toml: ff at 85 C and 3.0 V (fast_3v0), ss at -40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs). One run of it on the design of sections 1.14 to 1.17, with the core's schematic (the core was not yet drawn), printed the table below.
 
 =========  ===========  ==============  ========  =======  =======  =========
 Crossing   start (us)   function (dB)   THD (%)   H2 (%)   H3 (%)   VCE (V)
@@ -269,7 +271,7 @@ ss_bcs     0            26.65           1.32      0.97     0.76     1.035
 
 thd is still missed at ss_bcs (1.32 %), where the trim ended on F0CODE 21 and QCODE 7 with an in-band gain of 2.81. At ff_wcs the trim took F0CODE 56 and QCODE 1, the nearest any run has come to either end of the codes.
 
-``make hold-mc`` runs the hold bench on the nominal die and 10 mismatch samples at typ (seed 1). Each die was trimmed at 27 C and 3.3 V (F0CODE 23 to 33, QCODE 1 to 9) and held f0 within 0.41 to 1.27 % (mean 1.00 %, sigma 0.26 %) and Q within 4.29 to 9.81 % (mean 6.92 %) from -40 to 85 C and 3.0 to 3.6 V, against 3 % and 15 %. The worst f0 sits at 85 C and 3.0 V on most dies. The DAC mirrors carry 42 to 148 nA a unit and are long strong-inversion devices, not resistor-degenerated as the plan's rule asks, and this run is the measurement of what that costs: the drift of the trimmed f0 with temperature stays within half of the row on every sample.
+``make hold-mc`` ran the hold bench on the nominal die and 10 mismatch samples at typ (seed 1), on the core's schematic: this run was made before the core was drawn, and section 1.22 gives its rerun on the extracted core. Each die was trimmed at 27 C and 3.3 V (F0CODE 23 to 33, QCODE 1 to 9) and held f0 within 0.41 to 1.27 % (mean 1.00 %, sigma 0.26 %) and Q within 4.29 to 9.81 % (mean 6.92 %) from -40 to 85 C and 3.0 to 3.6 V, against 3 % and 15 %. The worst f0 sits at 85 C and 3.0 V on most dies. The DAC mirrors carry 42 to 148 nA a unit and are long strong-inversion devices, not resistor-degenerated as the plan's rule asks, and this run is the measurement of what that costs: the drift of the trimmed f0 with temperature stays within half of the row on every sample.
 
 
 1.19 The drawn core
@@ -315,13 +317,58 @@ The planted core fault (tests/faults/core_shift_junction_short.patch) draws the 
 1.21 Long records of the model
 ------------------------------
 
-``make model-records`` runs the model bench at typ and then benches/model_records.py, which writes three records to doc/records/ with the command that made each in its first line. Each runs the model on the parameters of that model run; each die is trimmed by the production search (trim/search.py) on the model's pulse response, read on the trim's .ac grid. The figures below are from the run of 2026-12-23 on the working tree after commit 9307a3d (the model bench read model_f0 = 0.263 % at typ).
+``make model-records`` runs the model bench at typ and then benches/model_records.py, which writes three records to doc/records/ with the command that made each in its first line. Each runs the model on the parameters of that model run; each die is trimmed by the production search (trim/search.py) on the model's pulse response, read on the trim's .ac grid. The committed records are from the run of 2026-12-23 on commit b695a39, with the DAC laws of section 1.22 (``make model-records``, 13 minutes on 8 cores; its model bench read model_f0 = 0.28 % at typ and the self-checking bench passed with f0 -0.000 %, Q -0.003 % and gain -0.017 % from the prediction). An earlier run on the old laws (after commit 9307a3d, model_f0 0.263 %) gave the same THD and spectrum at F0CODE 37 and QCODE 6, and its trim record is described after the list.
 
-- THD against amplitude (model_thd.csv), 5 to 60 uA at 2.000 MHz after the model's trim to F0CODE 37 and QCODE 6 (f0 2.0047 MHz, Q 9.857): THD 0.007 % at 5 uA, 0.054 % at 20 uA and 0.155 % at 60 uA, all H3. The gain at f0 falls from 1.78 at 5 uA to 1.51 at 20 uA and 1.17 at 60 uA. In scratch runs of the same die (not kept), the gain held at 2.138 at every amplitude with the base currents left out, and fell to 1.68 at 20 uA with the lag left out, so the model's compression is the base currents' and the lag works against it. The transistors instead gain more with the signal (finding 29 of the review of the drawn core), from terms the model leaves out.
-- The spectrum of a 20 uA tone (model_spectrum.csv): odd harmonics only, H3 at -65.3 dBc and H5 at -87.6 dBc.
-- The trim over 200 mismatch draws (model_trim.csv, seeds 1 to 200, ``--jobs 7``, 15 minutes on 8 cores). Each term of a translinear loop carries its Is ratio, with 10 % sigma a kit instance averaged over the units of the loop, the PTAT moves every current together by 1.8 %, and each node keeps a return-pair residual of 0.6 % of If1. Every draw trimmed: F0CODE 23 to 46 (mean 36.7, sigma 3.8) and QCODE 2 to 10 (mean 5.5, sigma 1.3), with f0 within -0.52 and +0.51 % of 2 MHz and Q within -2.4 and +2.4 % of 10. The transistors' untrimmed Q spreads wider (QCODE down to 1 on the 20 typical samples, finding 27), because their return pairs' residuals are larger than the model's draw.
+- THD against amplitude (model_thd.csv), 5 to 60 uA at 2.000 MHz after the model's trim to F0CODE 26 and QCODE 8 (f0 2.0044 MHz, Q 9.760): THD 0.007 % at 5 uA, 0.054 % at 20 uA and 0.155 % at 60 uA, all H3. The gain at f0 falls from 1.77 at 5 uA to 1.51 at 20 uA and 1.17 at 60 uA. In scratch runs on the old laws' die (not kept), the gain held at 2.138 at every amplitude with the base currents left out, and fell to 1.68 at 20 uA with the lag left out, so the model's compression is the base currents' and the lag works against it. The transistors instead gain more with the signal (finding 29 of the review of the drawn core), from terms the model leaves out.
+- The spectrum of a 20 uA tone (model_spectrum.csv): odd harmonics only, H3 at -65.4 dBc and H5 at -87.6 dBc.
+- The trim over 200 mismatch draws (model_trim.csv, seeds 1 to 200). Each term of a translinear loop carries its Is ratio, with 10 % sigma a kit instance averaged over the units of the loop, the PTAT moves every current together by 1.8 %, and each node keeps a return-pair residual of 0.6 % of If1. Every draw trimmed: F0CODE 14 to 34 (mean 25.8, sigma 3.3) and QCODE 4 to 11 (mean 7.4, sigma 1.2), with f0 within -0.57 and +0.59 % of 2 MHz and Q within -2.97 and +2.93 % of 10. On the old laws (``--jobs 7``, 15 minutes) the draws trimmed to F0CODE 23 to 46 and QCODE 2 to 10, with f0 within 0.52 % and Q within 2.4 %; the transistors' untrimmed Q spread wider then (QCODE down to 1 on the 20 typical samples, finding 27), because their return pairs' residuals were larger than the model's draw, which section 1.22 has since reduced.
 
 Failure. The first trim record ended 87 of 200 draws outside 1 % in f0 or 5 % in Q, with Q up to 63 and a second peak near 1 MHz on some codes. A draw starts from the nominal rest voltages, away from its own DC point, and its output drifted by 10 to 30 nA over the 30 us record, more than the ringing of the pulse (about 5 nA), so the DFT read the drift. Fix: the model's pulse response subtracts the same run without the pulse (benches/model_sim.py), which leaves the small-signal response around the drift; on the nominal die the two agree to the last digit (model_f0 0.263 % before and after). The model has no output servo, so a draw keeps its output offset (0.41 uA on seed 35); a log-domain core is linear in its currents, so the offset does not move f0 or Q beyond the base currents' share.
+
+
+1.22 Trim ranges on the drawn core
+----------------------------------
+
+The drawn core adds about 1.8 pF to each node-1 and 1.25 pF to each node-2 capacitor, so with the f0 DAC's 81-unit input diode a typical die trimmed to F0CODE 37 and a slow one near 56, and the Q code's spread over mismatch was about three codes a sigma. ``make trim-range`` runs the trim bench at slow and at fast on 20 mismatch samples each (seed 1, the extracted core), each die trimmed as in production at 27 C and 3.3 V on the corner's process, and tabulates both codes. Its runs of 2026-12-23 on the working tree after commit 2342f8f with the old laws, and on the working tree committed as b695a39 with the new laws, printed the tables below (``make trim-range JOBS=8``, 6.7 minutes and about 45 CPU-minutes each).
+
+=======  ======  ==============================  ==============================
+Corner   Code    Old laws: mean, sigma, +-3 s    New laws: mean, sigma, +-3 s
+=======  ======  ==============================  ==============================
+slow     F0CODE  56.05, 4.20: 43.5 to 68.6       42.95, 3.66: 32.0 to 53.9
+slow     QCODE   3.90, 2.67: -4.1 to 11.9        5.95, 1.19: 2.4 to 9.5
+fast     F0CODE  21.25, 2.94: 12.4 to 30.1       12.05, 2.48: 4.6 to 19.5
+fast     QCODE   6.95, 3.09: -2.3 to 16.2        8.55, 1.47: 4.1 to 13.0
+=======  ======  ==============================  ==============================
+
+With the old laws the slow F0CODE ran past 63 at +3 sigma, and QCODE past both ends at slow and fast; one slow sample ended on QCODE 0 with Q still below 10 (9.935, flagged as ran out). With the new laws every code keeps two codes to spare at both corners, and the 40 dies trimmed within 0.65 % in f0 and 2.74 % in Q. The typical nominal die now trims to F0CODE 26 and QCODE 7 (hold bench of ``make hold-mc``).
+
+Before the Q law was chosen, the share of each source of the untrimmed Q's spread was measured on 12 dies at typ, each with one kind of the kit's mismatch switched on (scratch runs of one .ac sweep at codes 37 and 5 through trim/'s die fixture, not kept): sigma of 1/Q 0.0129 with all of them, 0.0079 with the resistors' alone, 0.0048 with the MOS devices' alone, 0.0044 with the HBTs' alone and none with the capacitors'. The resistors are the rppd degeneration of the f0 DAC's If1 sources and return sinks: each If1 source and its sink meet on a capacitor node, and their difference stays there as a residual that moves 1/Q. Widening those resistors to 2 um at the same squares (16 times the area) took the resistors' share to 0.0016, and doubling the length and width of the If1 sources and sinks and their references took the MOS share to 0.0026; with both, all mismatch gave 0.0058. The If2, Iq and servo mirrors of the DAC take the same lengths, so every ratio is between devices of one length.
+
+The laws are now:
+
+- f0: the input diode has 72 units (``.param dac_f0_input_units`` in spice/ifband_dac_f0.spice, which benches/offset.sp takes for its design If1), so I_0 = (62 + F0CODE)/72 of I_P, 4.5 uA at code 26.
+- Q: the fixed part has 9 units and the input diode 37, so If3 = I_0 (9 + QCODE)/185, a step of about 6 % of Q (the measured dies' 1/Q step is 5 to 6 % of 1/Q a code). The trim sets the f0 bits at QCODE 7, the new nominal code, and the model bench, the offset and idle decks and the fixture run at codes 26 and 7.
+
+The trim search's result now says when a code ran out: it ended on 0 or on its top code with the measured value still on the far side of the target. The benches print it as f0_railed and q_railed, and ``make trim`` prints it and exits with status 1 when a final residual is past 1.5 % in f0 or 10 % in Q. tests/test_trim.py covers dies beyond each end of each code and at each end without running out, and the exit status of ``make trim`` on each.
+
+The trim, thd and tone benches now trim at 27 C and 3.3 V on the corner's process and then measure at the corner's own supply and temperature, as the hold and noise benches did. At ss_bcs this moved the thd row from 1.32 to 1.06 % (section 2.5).
+
+``make hold-mc JOBS=8`` (the hold bench at typ and at slow on the nominal die and 10 mismatch samples each, seed 1, extracted core, the design committed as b695a39, 8.5 minutes, 155 to 180 CPU-s a run) read the figures below.
+
+======  =================  ======================  ===========================  ==========================
+Corner  Nominal die f0, Q  Sample codes            Samples' worst f0 error (%)  Samples' worst Q error (%)
+======  =================  ======================  ===========================  ==========================
+typ     0.69 %, 6.59 %     F0 23 to 30, Q 6 to 10  0.53 to 1.13 (mean 0.84)     5.14 to 10.89 (mean 7.60)
+slow    1.14 %, 14.60 %    F0 39 to 47, Q 5 to 8   0.68 to 1.47 (mean 1.13)     8.42 to 15.02 (mean 11.48)
+======  =================  ======================  ===========================  ==========================
+
+One slow sample holds Q within 15.02 %, past the q_trimmed limit of 15 % that the specification sets on the nominal die, and the nominal slow die is at 14.60 %. At slow Q rises by 11.6 % from 27 to -40 C (the nominal die: 10.26 at 27 C and 3.3 V, 11.45 at -40 C and 3.0 V), and the trim's residual of up to half a step adds to that; with the old Q law the same die read 12.35 % only because its residual was 0.7 %. The case is listed in signoff/pending; no fix has been tried yet.
+
+``make thd-mc JOBS=7`` (the thd bench at 20 and 40 uA on 10 mismatch samples at typ, seed 1, production trim, the design committed as b695a39, 12.7 minutes) read THD 0.71 to 2.27 % at 20 uA (mean 1.35 %, sigma 0.51 %) and 0.76 to 2.66 % at 40 uA, against 0.76 and 0.83 % on the nominal die: 6 of the 10 samples miss 1 % at 20 uA. H3 stays at 0.55 to 0.59 %, and H2 spreads from 0.30 to 2.18 %. Eight dies at typ with one kind of mismatch each (scratch runs of benches/thd.py at 20 uA through trim/'s die fixture, not kept) gave H2 0.10 to 2.30 % with the HBTs' mismatch alone and 0.29 to 0.45 % with the MOS devices' alone, so the spread is the npn13G2 arrays'. The model (scratch runs of model/ifband.sv at 20 uA with one term's L and R ratios set apart, not kept) puts it in the cross devices' ratios to their shift junctions: H2 0.88 % with the node-1 ratios 5 % above and below one (8 units, about 1.4 sigma of their difference), 0.56 % with the node-2 ratios 7 % apart (4 units), 0.29 % with the output devices 1.25 % apart, and 0.24 % with the input devices 10 % apart. The input devices are therefore not the cause, and sizing them was not tried. The model has no servo, so its offsets stay, and its shares are estimates; the cross devices' units are held few by the lag of section 1.14, so the fix is a change of the core and its drawing. The case is listed in signoff/pending.
+
+The servo's phase margin (benches/servo.sp) is now the project row servo_pm in signoff/ifband.toml, at least 60 deg at typ, slow and fast on the extracted core. In the clean-clone run of commit b695a39 it read 82.7, 83.9 and 80.8 deg at typ, slow and fast.
+
+At the new nominal codes 26 and 7 the model bench compares the model with the transistors near 2 MHz at typ. In the same run model_f0 read 0.28, 0.32 and 0.16 % at typ, slow and fast (transistors' f0 1.9988, 1.7010 and 2.3844 MHz; model Q 10.34, 10.42 and 10.71 against the transistors' 10.03, 10.03 and 10.37).
 
 
 2 Attempts at missed limits
@@ -350,3 +397,8 @@ Attempt 1. The output path of section 1.17 keeps the y_L cascode saturated at 3.
 ------------------------------------------------------------
 
 The drawn core's row sum_phi and the thd row were each missed by one draw and met by a later one; section 1.19 gives the five draws with their commands. sum_phi was missed by draw 1 (0.0172 rad) and draw 4 (0.0152 rad) and met by draws 2 (0.0119 rad) and 5 (0.0123 rad, the committed layout). thd was missed by draw 2 (1.04 % at typ) and met by draw 4 (0.74 to 0.78 %) and draw 5 (0.76, 0.77 and 0.80 % at typ, slow and fast in ``make signoff``).
+
+2.5 thd at the ss_bcs crossing
+------------------------------
+
+Attempt 1. The thd bench trims at 27 C and 3.3 V on the crossing's process and measures at -40 C and 3.0 V, and the DAC laws are those of section 1.22. ``make crossings BENCHES=thd CROSSINGS=ss_bcs JOBS=1`` on the design committed as b695a39 read THD 1.06 % at 20 uA (H2 0.79 %, H3 0.47 %) against 1.32 % before, so the row is still missed. Finding 29 of the review of the drawn core (the peak moving with the signal, strongest where the junctions are largest) is the likely cause. Attempts 2 and 3 have not been made.

@@ -86,3 +86,35 @@ The table below carries the findings of the review of the revised plan, with the
      unit cells fails LVS; crossings skip ff hot                ff 85 C 3.0 V, ss -40 C 3.6 V and passives                                                  1.19); make crossings built, see design
      at low supply                                              against the opposite transistor corner                                                      notes
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
+
+5 Findings of the review of the drawn core
+==========================================
+
+The table below carries the findings of the review of the drawn core, with the runs that cover them so far. The servo's loop, which that review also named, is judged by the project row servo_pm in CI.
+
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+#    Failing case                                     Severity  Fix                                              Test or run                                Status
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+26   the f0 code runs out at slow once the core is    high      input diode of the f0 DAC cut from 81 to 72      make trim-range (slow, fast, 20 samples    fixed: F0CODE 32.0 to 53.9 at slow and 4.6 to
+     drawn                                                      units                                            each)                                      19.5 at fast at +-3 sigma; typ trims to 26
+                                                                                                                                                            (design notes 1.22)
+27   the Q code runs out at both ends                 high      measured the shares; larger If1 sources, sinks   make trim-range; tests/test_trim.py        fixed: QCODE 2.4 to 9.5 at slow and 4.1 to
+                                                                and degeneration; Q law 9 + code over 37                                                    13.0 at fast at +-3 sigma; 1/Q sigma 0.0129 to
+                                                                                                                                                            0.0058 at typ
+28   make trim exits 0 on a railed die                medium    the result flags a code that ran out; make trim  tests/test_trim.py: both ends of both      passes; the benches print f0_railed and
+                                                                exits 1 past 1.5 % or 10 %                       codes                                      q_railed
+29   the peak moves with the signal                   high      the designer's, once each source's share is      a swept-tone run; a project row            open: the next piece of work; not started here
+                                                                measured
+30   thd and tone trim at the corner's own condition  medium    trim at 27 C and 3.3 V, then measure at the      thd, thd_40ua, function and vce_max in CI  fixed for trim, thd and tone; see the CI run
+                                                                corner                                                                                      in design notes 1.12
+31   three records do not match their runs            low       rerun hold-mc on the extracted core; offset      make hold-mc (typ, slow); offset           rerun (design notes 1.22); notes 1.18 names
+                                                                takes If1 from the DAC's count; name every run                                              the core of each table; the README's figures
+                                                                                                                                                            name their runs
+32   THD has never been run on mismatch samples       medium    measure it; size the devices at the cause        make thd-mc (10 samples at typ)            missed: 6 of 10 samples above 1 % (H2); the
+                                                                                                                                                            model puts the cause in the cross devices'
+                                                                                                                                                            ratios, not the input devices; in
+                                                                                                                                                            signoff/pending
+33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             missed: 1.06 % after attempt 1 (production
+                                                                                                                                                            trim, new laws; design notes 2.5); in
+                                                                                                                                                            signoff/pending
+===  ===============================================  ========  ===============================================  =========================================  ==============================================

@@ -15,7 +15,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0; on the schematic core the output resistance read 0.34 MΩ at typ (0.14 to 0.82 MΩ) and the levels and input resistances were the same to 0.01 kΩ.
+The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 %; on the schematic core the output resistance read 0.34 MΩ at typ (0.14 to 0.82 MΩ) and the levels and input resistances were the same to 0.01 kΩ.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -33,30 +33,31 @@ The table below is the datasheet's (doc/datasheet.md, section 3), written by `ma
 
 <!-- results table: written by doc/datasheet.py -->
 
-From `make test` on commit 00d43ef (filter run of 2026-12-23 18:50 UTC):
+From `make test` on commit b695a39 (filter run of 2026-12-23 20:32 UTC):
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at most 3 % | 1.1305 | slow | 1.869 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| q_trimmed | at most 15 % | 12.353 | slow | 2.647 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| trim_f0_residual | at most 1.5 % | 0.458 | typ sample 18 | 1.042 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| trim_q_residual | at most 10 % | 2.4071 | typ sample 11 | 7.593 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| offset | at least -400, at most 400 nA | 286.87 | typ, 3sigma of 40 samples | 113.1 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
-| thd | at most 1 % | 0.79662 | fast ipeak=2e-05 | 0.2034 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 61.215 | slow temp=85 | 5.215 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
-| power | at most 0.5 mW | 0.31107 | typ | 0.1889 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 61.215 | slow temp=85 | -0.785 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
-| thd_40ua | at most 1 % | 0.86205 | fast ipeak=4e-05 | 0.138 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
-| function_typ | at least 18 dB | 24.053 | typ | 6.053 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| function | at least 18 dB | 23.816 | slow | 5.816 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| vce_max | at most 1.2 V | 1.0782 | fast ipeak=2e-05 | 0.1218 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| f0_trimmed | at most 3 % | 1.1432 | slow | 1.857 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| q_trimmed | at most 15 % | 14.599 | slow | 0.401 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| trim_f0_residual | at most 1.5 % | 0.50863 | typ sample 1 | 0.9914 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| trim_q_residual | at most 10 % | 2.7799 | typ sample 16 | 7.22 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| offset | at least -400, at most 400 nA | 319.83 | typ, 3sigma of 40 samples | 80.17 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
+| thd | at most 1 % | 0.79737 | fast ipeak=2e-05 | 0.2026 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 60.947 | slow temp=85 | 4.947 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| power | at most 0.5 mW | 0.34151 | typ | 0.1585 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| dynamic_range_62 | at least 62 dB | 60.947 | slow temp=85 | -1.053 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| thd_40ua | at most 1 % | 0.85792 | fast ipeak=4e-05 | 0.1421 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
+| function_typ | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| function | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| vce_max | at most 1.2 V | 1.0785 | fast ipeak=2e-05 | 0.1215 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.30537 | slow | 0.6946 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_f0 | at most 1 % | 0.31953 | slow | 0.6805 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| servo_pm | at least 60 deg | 80.839 | fast | 20.84 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | sum_phi | at most 0.015 rad | 0.01232 | slow | 0.00268 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.32 % on the extracted core, design notes 1.18), and that case is listed in signoff/pending.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.06 % on the extracted core with the production trim, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures.
 
 ## 4 Layout
 
