@@ -401,4 +401,10 @@ The drawn core's row sum_phi and the thd row were each missed by one draw and me
 2.5 thd at the ss_bcs crossing
 ------------------------------
 
-Attempt 1. The thd bench trims at 27 C and 3.3 V on the crossing's process and measures at -40 C and 3.0 V, and the DAC laws are those of section 1.22. ``make crossings BENCHES=thd CROSSINGS=ss_bcs JOBS=1`` on the design committed as b695a39 read THD 1.06 % at 20 uA (H2 0.79 %, H3 0.47 %) against 1.32 % before, so the row is still missed. Finding 29 of the review of the drawn core (the peak moving with the signal, strongest where the junctions are largest) is the likely cause. Attempts 2 and 3 have not been made.
+Attempt 1. The thd bench trims at 27 C and 3.3 V on the crossing's process and measures at -40 C and 3.0 V, and the DAC laws are those of section 1.22. ``make crossings BENCHES=thd CROSSINGS=ss_bcs JOBS=1`` on the design committed as b695a39 read THD 1.06 % at 20 uA (H2 0.79 %, H3 0.47 %) against 1.32 % before, so the row is still missed. The in-band gain at 20 uA was 3.90 against 2.10 at typ, so the output swung 78 uA.
+
+Attempt 2. The splitter copies u_R through a PMOS mirror (XMpd, XMpo, 8 by 4 um) whose gate capacitance slows it at the low end of the class-AB swing, which would turn the input's common mode into H2. Both devices were cut to 2 by 1 um at the same W/L. ``signoff sim benches/crossings.toml thd --corner ss_bcs --at ipeak=2e-5`` on a scratch copy of commit 3886cde with that change read THD 1.61 % (H2 1.23 %, H3 0.84 %, gain 3.92), worse, and at typ 0.79 % (H2 0.44 %) against 0.76 %. The short devices' lower output resistance leaves the copy's ratio moving with its drain, which outweighs the faster gate.
+
+Attempt 3. The same mirror at 16 by 8 um (two fingers), for more output resistance at the same W/L, read 1.29 % at ss_bcs (H2 0.99 %, H3 0.67 %, gain 3.53) with the same command: better than attempt 2, worse than the design's 8 by 4 um. The splitter's mirror is therefore not the lever, and the committed design keeps 8 by 4 um.
+
+The row stays missed at ss_bcs with its best figure 1.06 % (attempt 1). The three runs moved THD with the large-signal gain at 20 uA (3.53 to 3.92, against a trimmed small-signal peak near 2.1), which is the peak moving with the signal of finding 29 of the review of the drawn core, strongest at ss_bcs where the junctions are largest. Its cause lies in the core's bridging between the halves, which is the next piece of work.

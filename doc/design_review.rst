@@ -114,7 +114,7 @@ The table below carries the findings of the review of the drawn core, with the r
                                                                                                                                                             model puts the cause in the cross devices'
                                                                                                                                                             ratios, not the input devices; in
                                                                                                                                                             signoff/pending
-33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             missed: 1.06 % after attempt 1 (production
-                                                                                                                                                            trim, new laws; design notes 2.5); in
+33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             missed: best 1.06 % of three attempts
+                                                                                                                                                            (design notes 2.5); with finding 29; in
                                                                                                                                                             signoff/pending
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================

@@ -57,7 +57,7 @@ From `make test` on commit b695a39 (filter run of 2026-12-23 20:32 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (1.06 % on the extracted core with the production trim, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (best 1.06 % on the extracted core with the production trim, after three recorded attempts, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures.
 
 ## 4 Layout
 
