@@ -9,7 +9,7 @@ CONFIG := signoff/ifband.toml
 OUT    := build/signoff/ifband
 EXTRACTED := build/extracted/ifband_core_units.spice
 
-.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc trim-range thd-mc model \
+.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc trim-range thd-mc sweep model \
         model-records layout datasheet
 
 # ---------------------------------------------------------------
@@ -108,6 +108,16 @@ thd-mc: $(EXTRACTED)
 	signoff sim $(CONFIG) thd --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS) \
 	  --at ipeak=2e-5,4e-5 --out build/thd_mc || true
 	$(PYTHON) -m benches.runs samples thd build/thd_mc
+
+# The whole filter's gain against frequency at four amplitudes at
+# typical, each tone after the production trim, beside the small-signal
+# gain at the same tone; the table is written to doc/records/ with its
+# command.
+SWEEP_TONES ?= 1.80e6,1.85e6,1.90e6,1.95e6,2.00e6,2.05e6,2.10e6,2.15e6,2.20e6
+sweep: $(EXTRACTED)
+	signoff sim $(CONFIG) sweep --corner typ --at ipeak=1e-6,1e-5,2e-5,4e-5 --at freq=$(SWEEP_TONES) \
+	  -j $(JOBS) --out build/sweep || true
+	$(PYTHON) -m benches.runs sweep build/sweep doc/records/sweep_typ.csv
 
 # ---------------------------------------------------------------
 # layout

@@ -186,6 +186,36 @@ def plot_response(path):
     plt.close(figure)
 
 
+def plot_sweep(path):
+    """Gain against tone at each amplitude, from the sweep record; returns
+    the record's comments and its figures at 20 uA."""
+    comments, rows = record("sweep_typ")
+    good = [row for row in rows if row["status"] == "ok"]
+    if len(good) != len(rows) or not good:
+        raise DatasheetError(f"sweep_typ.csv: {len(rows) - len(good)} of {len(rows)} runs failed")
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    amplitudes = sorted({float(row["ipeak_ua"]) for row in good})
+    for amplitude in amplitudes:
+        points = sorted((float(row["tone_mhz"]), float(row["gain"])) for row in good
+                        if float(row["ipeak_ua"]) == amplitude)
+        axis.plot(*zip(*points), "o-", label=f"{amplitude:g} uA")
+    small = sorted({(float(row["tone_mhz"]), float(row["small_signal_gain"])) for row in good
+                    if float(row["ipeak_ua"]) == amplitudes[0]})
+    axis.plot(*zip(*small), "k--", label="small signal (.ac)")
+    axis.set_xlabel("tone (MHz)")
+    axis.set_ylabel("|IOUT / IIN| at the tone")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    at_20 = {float(row["tone_mhz"]): row for row in good if float(row["ipeak_ua"]) == 20.0}
+    if not at_20:
+        raise DatasheetError("sweep_typ.csv: no tone at 20 uA")
+    peak_tone = max(at_20, key=lambda tone: float(at_20[tone]["gain"]))
+    return comments, at_20, peak_tone
+
+
 def plot_thd(path, transistor_points):
     comments, rows = record("model_thd")
     amplitude = [float(row["amplitude_ua"]) for row in rows]
@@ -274,6 +304,10 @@ def main():
     thd_comments = plot_thd(DOC / "datasheet_thd.png", thd_points)
     trim_comments, trim_good, trim_all = plot_trim(DOC / "datasheet_trim.png", samples)
     plot_startup(DOC / "datasheet_startup.png")
+    sweep_comments, at_20, peak_tone = plot_sweep(DOC / "datasheet_sweep.png")
+    change_tone = max(at_20, key=lambda tone: abs(float(at_20[tone]["gain_change_pct"])))
+    off_peak = ", ".join(f"{float(at_20[tone]['gain']):.2f} against {float(at_20[tone]['small_signal_gain']):.2f} "
+                         f"at {tone:.2f} MHz" for tone in (1.9, 2.1) if tone in at_20)
     spectrum_comments, spectrum = record("model_spectrum")
 
     filter_rows = row_table("ifband", "filter, extracted core")
@@ -294,10 +328,13 @@ def main():
         thd_record="; ".join(thd_comments), trim_record="; ".join(trim_comments),
         spectrum_record="; ".join(spectrum_comments), trim_good=trim_good, trim_all=trim_all,
         h3=float(spectrum[2]["level_dbc"]),
+        sweep_record="; ".join(sweep_comments), off_peak=off_peak or "no tone at 1.90 or 2.10 MHz",
+        peak_tone=peak_tone, peak_gain=float(at_20[peak_tone]["gain"]),
+        change_tone=change_tone, max_change=float(at_20[change_tone]["gain_change_pct"]),
         thd_points=", ".join(f"{value:.2f} % at {amplitude:.0f} uA" for amplitude, value in thd_points))
     (DOC / "datasheet.md").write_text(text)
     write_readme_table(filter_rows + core_rows, head, filter_time)
-    print(f"wrote doc/datasheet.md and four plots from the runs of {filter_time} and {core_time}")
+    print(f"wrote doc/datasheet.md and five plots from the runs of {filter_time} and {core_time}")
 
 
 README_START = "<!-- results table: written by doc/datasheet.py -->"
@@ -382,6 +419,10 @@ The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE {trim_c
 The response of the whole filter at each corner, untrimmed at codes 26 and 7 at the corner's own supply and temperature (model bench), and trimmed at 27 C and 3.3 V (hold bench), from the run named above:
 
 ![response](datasheet_response.png)
+
+At full scale the response is not the small-signal one. The gain against the tone's frequency at 1, 10, 20 and 40 uA at typical, each tone after the production trim, is shown below beside the small-signal gain at the same codes ({sweep_record}; this is `make sweep`, whose run design notes 1.23 names, not the run named above). At 20 uA the largest gain is {peak_gain:.2f} at {peak_tone:.2f} MHz, and 5 % either side of f0 the gain is {off_peak}: at 20 uA the gain departs from the .ac response by up to {max_change:+.0f} % (at {change_tone:.2f} MHz). This is finding 29 of the review of the drawn core, and no row yet guards it.
+
+![large-signal sweep](datasheet_sweep.png)
 
 THD against the input's peak amplitude at 2.000 MHz. The line is the model ({thd_record}); the squares are the transistors' thd and thd_40ua rows at typical from the run named above ({thd_points}). The model carries the state equations alone, so its distortion is the lag's H3; the transistors' distortion comes from terms that it leaves out, the capacitance between the halves and the output path among them (design notes 1.15 and 1.17).
 

@@ -371,6 +371,25 @@ The servo's phase margin (benches/servo.sp) is now the project row servo_pm in s
 At the new nominal codes 26 and 7 the model bench compares the model with the transistors near 2 MHz at typ. In the same run model_f0 read 0.28, 0.32 and 0.16 % at typ, slow and fast (transistors' f0 1.9988, 1.7010 and 2.3844 MHz; model Q 10.34, 10.42 and 10.71 against the transistors' 10.03, 10.03 and 10.37).
 
 
+1.23 The response at full scale
+-------------------------------
+
+benches/sweep.py trims the whole filter as in production, then sends one tone of a given amplitude and frequency and prints its gain over 20 whole cycles from 20 us beside the small-signal gain at the same tone, codes and condition (an .ac sweep of the same session). ``make sweep JOBS=8`` runs it at typ on the extracted core at 1, 10, 20 and 40 uA and nine tones from 1.80 to 2.20 MHz and writes doc/records/sweep_typ.csv with its command. Its run of 2026-12-23 on the design committed as b695a39 (15.7 minutes, 111 CPU-minutes) read the gains below, each with its change from the small-signal gain.
+
+==========  ===============  ===============  ===============  ===============
+Tone (MHz)  1 uA             10 uA            20 uA            40 uA
+==========  ===============  ===============  ===============  ===============
+1.80        0.81 (+0.9 %)    0.87 (+7.7 %)    0.95 (+18.4 %)   1.09 (+35.9 %)
+1.90        1.33 (+1.4 %)    1.65 (+25.8 %)   2.17 (+65.5 %)   2.51 (+91.3 %)
+1.95        1.70 (+1.4 %)    2.26 (+34.8 %)   2.65 (+58.3 %)   2.41 (+44.0 %)
+2.00        1.87 (+0.1 %)    2.08 (+11.2 %)   2.08 (+11.4 %)   1.89 (+1.3 %)
+2.10        1.31 (-1.7 %)    1.25 (-6.3 %)    1.19 (-10.5 %)   1.12 (-15.6 %)
+2.20        0.85 (-1.4 %)    0.82 (-4.3 %)    0.80 (-7.5 %)    0.76 (-11.5 %)
+==========  ===============  ===============  ===============  ===============
+
+The peak moves down and sharpens with the signal, as finding 29 of the review of the drawn core found on the design before section 1.22: at 20 uA the gain 5 % below f0 is 65 % above its small-signal value and 5 % above f0 10 % below it. The datasheet plots the record beside the .ac response. No change to the circuit has been made for it yet, and no row guards it; it is listed in signoff/pending.
+
+
 2 Attempts at missed limits
 ===========================
 

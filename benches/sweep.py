@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------
+# sweep.py  large-signal gain of the trimmed filter at one tone
+# ---------------------------------------------------------------
+"""One tone of SIGNOFF_IPEAK at SIGNOFF_FREQ through the whole filter,
+trimmed as in production test and measured at the corner's condition.
+It prints the gain over whole cycles and the small-signal gain at the
+same frequency from the trim's own .ac sweep at the chosen codes, so
+that a run at each amplitude and frequency shows how far the response
+at full scale departs from the small-signal one."""
+
+import os
+
+import numpy as np
+
+from trim.measure import read_table
+from trim.runner import trim
+
+from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
+from .spectrum import amplitude, read_wave, window
+
+SETTLE = 20e-6
+CYCLES = 20
+
+
+def main():
+    corner = Corner()
+    peak = float(os.environ["SIGNOFF_IPEAK"])
+    tone = float(os.environ["SIGNOFF_FREQ"])
+
+    session, die = open_die(corner, "sweep", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {tone})"],
+                            vdd=TRIM_VDD, temp=TRIM_TEMP)
+    with session:
+        result = trim(die)
+        # the small-signal gain at the tone, at the codes and condition of the tone
+        die.condition(corner.vdd, corner.temp)
+        sweep = die.session.deck.parent / "small_signal.txt"
+        die.session.run(f"ac lin 41 {0.9 * tone} {1.1 * tone}", f"wrdata {sweep.name} mag(i(vout))")
+        stop = SETTLE + CYCLES / tone
+        session.run(f"tran 5n {stop} {SETTLE} 5n", "linearize i(vout)", "wrdata sweep.txt i(vout)")
+
+    data = read_table(sweep)
+    mags = data[:, 1] if data.shape[1] == 2 else np.hypot(data[:, 1], data[:, 2])
+    small = float(np.interp(tone, data[:, 0], mags))
+    time, (current,) = read_wave(corner.folder / "sweep.txt")
+    time, current = window(time, current, SETTLE, CYCLES, tone)
+    large = amplitude(time, current, tone) / peak
+
+    print_trim(result)
+    figure("tone_mhz", tone / 1e6)
+    figure("gain", large)
+    figure("small_signal_gain", small)
+    figure("gain_change_pct", 100 * (large / small - 1))
+    print_cpu()
+
+
+if __name__ == "__main__":
+    main()

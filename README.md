@@ -33,7 +33,7 @@ The table below is the datasheet's (doc/datasheet.md, section 3), written by `ma
 
 <!-- results table: written by doc/datasheet.py -->
 
-From `make test` on commit b695a39 (filter run of 2026-12-23 20:32 UTC):
+From `make test` on commit 8921a9c (filter run of 2026-12-23 21:12 UTC):
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ From `make test` on commit b695a39 (filter run of 2026-12-23 20:32 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (best 1.06 % on the extracted core with the production trim, after three recorded attempts, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (best 1.06 % on the extracted core with the production trim, after three recorded attempts, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures. At full scale the filter's peak moves down and sharpens: `make sweep` read a gain at 20 uA 5 % below f0 that is 65 % above the small-signal gain, and 5 % above f0 10 % below it (design notes 1.23, and the datasheet's plot); a strong signal just below the channel is passed with more gain than the .ac response shows. This is listed in signoff/pending too.
 
 ## 4 Layout
 
@@ -87,6 +87,7 @@ The long runs below stay outside CI. Each simulates the extracted core and remak
 | `make thd-mc` | the thd bench (20 and 40 uA, production trim) on 10 mismatch samples at typical (`SAMPLES`, seed 1), with each figure's spread |
 | `make hold-mc` | the hold bench on the nominal die and 10 mismatch samples at typical and at slow (seed 1), with each sample's worst f0 and Q error and their spread at each corner |
 | `make crossings` | the startup, tone and thd benches at four corners beyond the lock's three (benches/crossings.toml): fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs); thd runs at 20 uA alone, and `BENCHES=thd CROSSINGS=ss_bcs` gives one run |
+| `make sweep` | the whole filter's gain against frequency (1.80 to 2.20 MHz in 50 kHz steps, `SWEEP_TONES`) at 1, 10, 20 and 40 uA at typical, each tone after the production trim, beside the small-signal gain at the same tone and codes; the table is written to doc/records/sweep_typ.csv with its command, and the datasheet plots it |
 | `make model-records` | `make model`, then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures |
 
 Each table ends with the number of runs that printed their figures; a run that crashes or prints none of them is listed as failed and makes the exit status nonzero.
