@@ -71,6 +71,14 @@ def worst_error(values, target):
     return key, error_pct(values[key], target)
 
 
+def print_history(result):
+    """Every code the search measured, for the codes' laws."""
+    for code, (f0, q) in sorted(result.f0_history.items()):
+        print(f"* F0CODE {code:2d} at the nominal QCODE: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
+    for code, (f0, q) in sorted(result.q_history.items()):
+        print(f"* F0CODE {result.f0_code:2d}, QCODE {code:2d}: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
+
+
 def print_trim(result):
     figure("f0_code", result.f0_code)
     figure("q_code", result.q_code)

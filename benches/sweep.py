@@ -4,15 +4,16 @@
 """One tone of SIGNOFF_IPEAK at SIGNOFF_FREQ through the whole filter,
 trimmed as in production test and measured at the corner's condition.
 It prints the gain over whole cycles and the small-signal gain at the
-same frequency from the trim's own .ac sweep at the chosen codes, so
-that a run at each amplitude and frequency shows how far the response
-at full scale departs from the small-signal one."""
+same frequency from an .ac sweep of the same session at the chosen codes
+and the corner's condition, so that a run at each amplitude and
+frequency shows how far the response at full scale departs from the
+small-signal one."""
 
 import os
 
 import numpy as np
 
-from trim.measure import read_table
+from trim.measure import read_magnitudes
 from trim.runner import trim
 
 from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
@@ -33,14 +34,12 @@ def main():
         result = trim(die)
         # the small-signal gain at the tone, at the codes and condition of the tone
         die.condition(corner.vdd, corner.temp)
-        sweep = die.session.deck.parent / "small_signal.txt"
-        die.session.run(f"ac lin 41 {0.9 * tone} {1.1 * tone}", f"wrdata {sweep.name} mag(i(vout))")
+        sweep = session.deck.parent / "small_signal.txt"
+        session.run(f"ac lin 41 {0.9 * tone} {1.1 * tone}", f"wrdata {sweep.name} mag(i(vout))")
         stop = SETTLE + CYCLES / tone
         session.run(f"tran 5n {stop} {SETTLE} 5n", "linearize i(vout)", "wrdata sweep.txt i(vout)")
 
-    data = read_table(sweep)
-    mags = data[:, 1] if data.shape[1] == 2 else np.hypot(data[:, 1], data[:, 2])
-    small = float(np.interp(tone, data[:, 0], mags))
+    small = float(np.interp(tone, *read_magnitudes(sweep)))
     time, (current,) = read_wave(corner.folder / "sweep.txt")
     time, current = window(time, current, SETTLE, CYCLES, tone)
     large = amplitude(time, current, tone) / peak

@@ -5,7 +5,7 @@
 from trim.runner import trim
 
 from .filter import (F0_TARGET, Q_TARGET, TRIM_TEMP, TRIM_VDD, Corner, error_pct, figure, open_die,
-                     print_cpu, print_trim)
+                     print_cpu, print_history, print_trim)
 
 
 def main():
@@ -16,11 +16,7 @@ def main():
     with session:
         result = trim(die)
 
-    # every code the search measured, for the codes' laws
-    for code, (f0, q) in sorted(result.f0_history.items()):
-        print(f"* F0CODE {code:2d} at the nominal QCODE: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
-    for code, (f0, q) in sorted(result.q_history.items()):
-        print(f"* F0CODE {result.f0_code:2d}, QCODE {code:2d}: f0 {f0 / 1e6:.5f} MHz, Q {q:.4f}")
+    print_history(result)
     print_trim(result)
     figure("f0_error_pct", error_pct(result.f0, F0_TARGET))
     figure("q_error_pct", error_pct(result.q, Q_TARGET))

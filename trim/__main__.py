@@ -4,8 +4,9 @@
 """python3 -m trim --seed 7
 
 Draws one die from the kit's mismatch models at typical process, 3.3 V
-and 27 C, with the extracted core of make layout, trims it by the production procedure and prints both codes
-and the trimmed f0 and Q. It says when a code ran out with its value
+and 27 C, with the extracted core of make layout, trims it by the
+production procedure and prints every code it measured, both codes and
+the trimmed f0 and Q. It says when a code ran out with its value
 still on the far side of the target, and exits with status 1 when a
 final residual is past the specification's limit (1.5 % for f0, 10 %
 for Q): such a die fails trim.
@@ -16,7 +17,7 @@ import os
 import sys
 from pathlib import Path
 
-from benches.filter import ROOT, Corner, open_die, print_trim
+from benches.filter import ROOT, Corner, open_die, print_history, print_trim
 from trim.runner import trim
 
 EXTRACTED = ROOT / "build/extracted/ifband_core_units.spice"
@@ -70,10 +71,7 @@ def main():
     with session:
         result = trim(die)
 
-    for code, (f0, q) in sorted(result.f0_history.items()):
-        print(f"* F0CODE {code:2d} at the nominal QCODE: f0 {f0 / 1e6:.5f} MHz, Q {q:.3f}")
-    for code, (f0, q) in sorted(result.q_history.items()):
-        print(f"* F0CODE {result.f0_code:2d}, QCODE {code}: f0 {f0 / 1e6:.5f} MHz, Q {q:.3f}")
+    print_history(result)
     print(f"seed = {args.seed}")
     print_trim(result)
     sys.exit(judge(result))

@@ -136,11 +136,15 @@ def read_table(path, widths=(2, 3)):
     return np.array(rows)
 
 
-def read_sweep(path):
-    # A complex vector is written as real and imaginary columns
+def read_magnitudes(path):
+    """Frequencies and magnitudes of a wrdata sweep; a complex vector is
+    written as real and imaginary columns."""
     data = read_table(path)
-    freqs = data[:, 0]
-    mags = data[:, 1] if data.shape[1] == 2 else np.hypot(data[:, 1], data[:, 2])
+    return data[:, 0], data[:, 1] if data.shape[1] == 2 else np.hypot(data[:, 1], data[:, 2])
+
+
+def read_sweep(path):
+    freqs, mags = read_magnitudes(path)
 
     try:
         measure(freqs, mags)
