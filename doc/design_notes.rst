@@ -364,7 +364,7 @@ slow    1.14 %, 14.60 %    F0 39 to 47, Q 5 to 8   0.68 to 1.47 (mean 1.13)     
 
 One slow sample holds Q within 15.02 %, past the q_trimmed limit of 15 % that the specification sets on the nominal die, and the nominal slow die is at 14.60 %. At slow Q rises by 11.6 % from 27 to -40 C (the nominal die: 10.26 at 27 C and 3.3 V, 11.45 at -40 C and 3.0 V), and the trim's residual of up to half a step adds to that; with the old Q law the same die read 12.35 % only because its residual was 0.7 %. The case is listed in signoff/pending; no fix has been tried yet.
 
-``make thd-mc JOBS=7`` (the thd bench at 20 and 40 uA on 10 mismatch samples at typ, seed 1, production trim, the design committed as b695a39, 12.7 minutes) read THD 0.71 to 2.27 % at 20 uA (mean 1.35 %, sigma 0.51 %) and 0.76 to 2.66 % at 40 uA, against 0.76 and 0.83 % on the nominal die: 6 of the 10 samples miss 1 % at 20 uA. H3 stays at 0.55 to 0.59 %, and H2 spreads from 0.30 to 2.18 %. Eight dies at typ with one kind of mismatch each (scratch runs of benches/thd.py at 20 uA through trim/'s die fixture, not kept) gave H2 0.10 to 2.30 % with the HBTs' mismatch alone and 0.29 to 0.45 % with the MOS devices' alone, so the spread is the npn13G2 arrays'. The model (scratch runs of model/ifband.sv at 20 uA with one term's L and R ratios set apart, not kept) puts it in the cross devices' ratios to their shift junctions: H2 0.88 % with the node-1 ratios 5 % above and below one (8 units, about 1.4 sigma of their difference), 0.56 % with the node-2 ratios 7 % apart (4 units), 0.29 % with the output devices 1.25 % apart, and 0.24 % with the input devices 10 % apart. The input devices are therefore not the cause, and sizing them was not tried. The model has no servo, so its offsets stay, and its shares are estimates; the cross devices' units are held few by the lag of section 1.14, so the fix is a change of the core and its drawing. The case is listed in signoff/pending.
+The first ``make thd-mc`` failed on all 10 samples with no figures: signoff passes a row's amplitude (ipeak) only to the runs of that row, and the thd rows have no samples, so the sample runs had no SIGNOFF_IPEAK. The target now gives both amplitudes with ``--at ipeak=2e-5,4e-5``. ``make thd-mc JOBS=7`` (the thd bench at 20 and 40 uA on 10 mismatch samples at typ, seed 1, production trim, the design committed as b695a39, 12.7 minutes) read THD 0.71 to 2.27 % at 20 uA (mean 1.35 %, sigma 0.51 %) and 0.76 to 2.66 % at 40 uA, against 0.76 and 0.83 % on the nominal die: 6 of the 10 samples miss 1 % at 20 uA. H3 stays at 0.55 to 0.59 %, and H2 spreads from 0.30 to 2.18 %. Eight dies at typ with one kind of mismatch each (scratch runs of benches/thd.py at 20 uA through trim/'s die fixture, not kept) gave H2 0.10 to 2.30 % with the HBTs' mismatch alone and 0.29 to 0.45 % with the MOS devices' alone, so the spread is the npn13G2 arrays'. The model (scratch runs of model/ifband.sv at 20 uA with one term's L and R ratios set apart, not kept) puts it in the cross devices' ratios to their shift junctions: H2 0.88 % with the node-1 ratios 5 % above and below one (8 units, about 1.4 sigma of their difference), 0.56 % with the node-2 ratios 7 % apart (4 units), 0.29 % with the output devices 1.25 % apart, and 0.24 % with the input devices 10 % apart. The input devices are therefore not the cause, and sizing them was not tried. The model has no servo, so its offsets stay, and its shares are estimates; the cross devices' units are held few by the lag of section 1.14, so the fix is a change of the core and its drawing. The case is listed in signoff/pending.
 
 The servo's phase margin (benches/servo.sp) is now the project row servo_pm in signoff/ifband.toml, at least 60 deg at typ, slow and fast on the extracted core. In the clean-clone run of commit b695a39 it read 82.7, 83.9 and 80.8 deg at typ, slow and fast.
 
