@@ -9,7 +9,7 @@ CONFIG := signoff/ifband.toml
 OUT    := build/signoff/ifband
 EXTRACTED := build/extracted/ifband_core_units.spice
 
-.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc trim-range thd-mc sweep model \
+.PHONY: test pytest signoff cpu pending lock tb trim core core-study crossings hold-mc trim-range thd-mc sweep shares model \
         model-records layout datasheet
 
 # ---------------------------------------------------------------
@@ -114,6 +114,12 @@ thd-mc: $(EXTRACTED)
 # gain at the same tone; the table is written to doc/records/ with its
 # command.
 SWEEP_TONES ?= 1.80e6,1.85e6,1.90e6,1.95e6,2.00e6,2.05e6,2.10e6,2.15e6,2.20e6
+# The sources of the change at full scale off f0: one offpeak run at typ,
+# then the same measure with each source taken out (benches/shares.py).
+shares: $(EXTRACTED)
+	signoff sim $(CONFIG) offpeak --corner typ --out build/shares || true
+	$(PYTHON) -m benches.shares build/shares/spec/offpeak/typ --jobs $(JOBS)
+
 sweep: $(EXTRACTED)
 	signoff sim $(CONFIG) sweep --corner typ --at ipeak=1e-6,1e-5,2e-5,4e-5 --at freq=$(SWEEP_TONES) \
 	  -j $(JOBS) --out build/sweep || true
@@ -136,8 +142,10 @@ sweep: $(EXTRACTED)
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	@mkdir -p build/layout build/extracted
-	@rm -f $(EXTRACTED) build/layout/ifband_core.units
+	@rm -f $(EXTRACTED) build/layout/ifband_core.gds build/layout/ifband_core.units
 	$(KLAYOUT_ENV) klayout -zz -r layout/ifband_core.py
+	@test -s build/layout/ifband_core.gds -a -s build/layout/ifband_core.units || \
+	  { echo "make layout: layout/ifband_core.py wrote no drawing"; exit 1; }
 	@if signoff extract signoff/ifband_core.toml ifband_core -D extracted=; then \
 	  sed -E '/ npn13g2 /{/ VSS VSS VSS VSS npn13g2 /d; s/$$/ selft=0/}' \
 	    build/extracted/ifband_core.spice > $(EXTRACTED); \

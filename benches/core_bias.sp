@@ -19,7 +19,7 @@ ICN2L 0     n2l   dc 0 ac 0
 ICN2R 0     n2r   dc 0 ac 0 180
 
 * core
-XC    vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core
+XC    vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r vb1l vb1r vb2l vb2r ifband_core
 
 * bench bias currents in place of the DACs
 I1A   vdd   sh1l  {if1}
@@ -38,6 +38,10 @@ I4A   vdd   si4l  {if4}
 I4B   vdd   si4r  {if4}
 IK4A  ur    0     {if4}
 IK4B  ul    0     {if4}
+IBSA  vdd   vb1l  {if1/4}
+IBSB  vdd   vb1r  {if1/4}
+IBSC  vdd   vb2l  {if1/4}
+IBSD  vdd   vb2r  {if1/4}
 IK3A  n2l   0     {if3}
 IK3B  n2r   0     {if3}
 

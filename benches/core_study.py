@@ -4,11 +4,13 @@
 """python3 -m benches.core_study [--jobs 4]
 
 Runs the splitter and core with the core bench's bias currents at
-typical, 3.3 V and 27 C, and prints three tables: THD at 20 uA against
-the lag of the shifted bases (the product core and variants with other
-unit counts on those bases), the gain and THD of the product core against
-amplitude at f0 and 5 % either side, and the same with the npn13G2
-junction capacitances scaled to 1 %.
+typical, 3.3 V and 27 C, and prints three tables: THD at 20 uA and the
+lag of the shifted bases of the product core, the gain and THD of the
+product core against amplitude at f0 and 5 % either side, and the same
+with the npn13G2 junction capacitances scaled to 1 %. Variants with
+other unit counts on the shifted bases were run on the first cut (design
+notes, section 1.14); since the node-2 sinks went to 32 units
+each loop's counts are ratios, so they are no longer made here.
 """
 
 import argparse
@@ -26,10 +28,8 @@ CYCLES = 10
 AMPLITUDES = (5e-6, 10e-6, 20e-6, 40e-6)
 OFFSETS = (-0.05, 0.0, 0.05)
 
-# unit rows on the node-1 and node-2 shifted bases, product first
-VARIANTS = [("row8", "row4"), ("unit", "unit"), ("row4", "row4"), ("row8", "row8"),
-            ("row16", "row16"), ("row16", "row128")]
-SHIFTED = re.compile(r"^(XQ[xs]([12])[LR]\s.*?ifband_core_)(\w+)", re.M)
+# the product's unit rows on the node-1 and node-2 shifted bases, cross device:shift
+VARIANTS = [("2:8", "8:2")]
 
 # bias currents as in the core bench, whose .param line sets their values
 BIAS = """IQ    vdd   iq    {iq}
@@ -50,7 +50,11 @@ I4B   vdd   si4r  {if4}
 IK4A  ur    0     {if4}
 IK4B  ul    0     {if4}
 IK3A  n2l   0     {if3}
-IK3B  n2r   0     {if3}"""
+IK3B  n2r   0     {if3}
+IBSA  vdd   vb1l  {if1/4}
+IBSB  vdd   vb1r  {if1/4}
+IBSC  vdd   vb2l  {if1/4}
+IBSD  vdd   vb2r  {if1/4}"""
 
 
 def bias_values():
@@ -91,14 +95,8 @@ def header(folder, junctions):
 
 
 def core(folder, rows):
-    """The product core, or a copy with other rows on the shifted bases."""
-    if rows == VARIANTS[0]:
-        return ROOT / "spice/ifband_core.spice"
-    text = (ROOT / "spice/ifband_core.spice").read_text()
-    text = SHIFTED.sub(lambda m: m.group(1) + rows[int(m.group(2)) - 1], text)
-    path = folder / f"core_{rows[0]}_{rows[1]}.spice"
-    path.write_text(text)
-    return path
+    """The product core."""
+    return ROOT / "spice/ifband_core.spice"
 
 
 def run(folder, name, hdr, netlist, tone=None, peak=None):
@@ -120,7 +118,7 @@ def run(folder, name, hdr, netlist, tone=None, peak=None):
         f"core study {name}", f".include {hdr}", f".include {ROOT / 'spice/ifband_splitter.spice'}",
         f".include {netlist}", "VDD vdd 0 {vdd}", "VCNH vcnh 0 2.3", "VCNL vcnl 0 1.2", source,
         "XS vdd 0 vcnh ul ur iq ifband_splitter",
-        "XC vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core",
+        "XC vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r vb1l vb1r vb2l vb2r ifband_core",
         bias_values(), BIAS, "VYL yl 0 0.8", "VYR yr 0 0.8", ".control", "set num_threads=1", "op", *analysis,
         ".endc", ".end"]) + "\n"
     (folder / f"{name}.sp").write_text(deck)
@@ -152,10 +150,10 @@ def main():
 
     # lag against THD
     netlists = {rows: core(folder, rows) for rows in VARIANTS}
-    small = {rows: pool.submit(run, folder, f"ac_{rows[0]}_{rows[1]}", typical, netlists[rows])
+    small = {rows: pool.submit(run, folder, "ac_product", typical, netlists[rows])
              for rows in VARIANTS}
     small = {rows: job.result() for rows, job in small.items()}
-    large = {rows: pool.submit(run, folder, f"thd_{rows[0]}_{rows[1]}", typical, netlists[rows],
+    large = {rows: pool.submit(run, folder, "thd_product", typical, netlists[rows],
                                small[rows]["f0"], 20e-6) for rows in VARIANTS}
     print("* THD at 20 uA peak at each variant's own f0 against the lag of the shifted bases")
     print(f"* {'node 1':>6} {'node 2':>6} {'f0 MHz':>8} {'Q':>6} {'sum phi':>8} {'THD %':>6}")

@@ -112,7 +112,7 @@ ESHIFT  shift    0        lvs      0        1
 * blocks
 XPTAT   vdd 0 ip vcnh vcnl ifband_ptat
 XDACF   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
-+       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv ifband_dac_f0
++       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv vb1l vb1r vb2l vb2r ifband_dac_f0
 XDACQ   vdd 0 iqref q3 q2 q1 q0 n2l_q n2r_q si4l si4r ur_q ul_q ifband_dac_q
 
 * loads, each a 0 V source that reads its current
@@ -130,6 +130,10 @@ VK2A    node     ul       0
 VK2B    node     ur       0
 VIQ     iq       shift    0
 VISV    isv      shift    0
+VB1L    vb1l     shift    0
+VB1R    vb1r     shift    0
+VB2L    vb2l     shift    0
+VB2R    vb2r     shift    0
 VK3A    node     n2l_q    0
 VK3B    node     n2r_q    0
 VSI4L   si4l     shift    0
@@ -202,9 +206,9 @@ VIQ     iq       0        {vshift_v}
 
 XPTAT   vdd 0 ip vcnh vcnl ifband_ptat
 XDACF   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
-+       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv ifband_dac_f0
++       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv vb1l vb1r vb2l vb2r ifband_dac_f0
 XDACQ   vdd 0 iqref q3 q2 q1 q0 n2l n2r si4l si4r ur ul ifband_dac_q
-XC      vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core
+XC      vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r vb1l vb1r vb2l vb2r ifband_core
 XSV     vdd 0 vcnl isv n1l n1r n2l n2r ifband_servo
 
 * input nodes at rest

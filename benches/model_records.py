@@ -40,11 +40,12 @@ AMPLITUDES_UA = [5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60]
 
 # Mismatch of the model's terms, 1 sigma. Every npn13G2 instance draws
 # its own Is with 10 % sigma, so an n-unit array has 10 %/sqrt(n): the
-# ratio of two 8-unit arrays has 5 %, of two 4-unit arrays 7.1 %, and an
-# input loop (1, 8 and 16 units) about 10.6 %. The PTAT's 8:64 pair moves
-# every current together by 1.8 %, and each node keeps a return-pair
-# residual of 0.6 % of If1.
-SIGMA = {"k1": 0.05, "k3": 0.0707, "k2": 0.106, "k4": 0.106, "ky": 0.0125,
+# ratio of a 2-unit and an 8-unit array has 7.9 % (both cross devices
+# against their shift junctions), the If2 input loop (1 and 8 units)
+# about 10.6 % and the If4 loop (1 and 2 units) 12.2 %. The PTAT's 8:64
+# pair moves every current together by 1.8 %, and each node keeps a
+# return-pair residual of 0.6 % of If1.
+SIGMA = {"k1": 0.0791, "k3": 0.0791, "k2": 0.106, "k4": 0.122, "ky": 0.0125,
          "ptat": 0.018, "residual": 0.006}
 
 

@@ -65,8 +65,9 @@ let ipd    = v(ip_design)
 let if1d   = v(if1_design)
 
 * checked quantities
-* The node-2 class-AB sink has 128 units like the output device, so the
-* node-2 state is y_L scaled by the node-2 to node-1 voltage step.
+* The node-2 class-AB sinks have 32 units against the output device's
+* 128, so the node-2 state is y_L scaled by the node-2 to node-1 voltage
+* step, over 4.
 let vt              = design[0]/ln(8)
 let dvbe_mv         = dvbe[0]*1e3
 let dvbe_design_mv  = design[0]*1e3
@@ -78,8 +79,8 @@ let v1r_v           = v1r[0]
 let v2r_v           = v2r[0]
 let x1l_ua          = x1l[0]*1e6
 let x1r_ua          = x1r[0]*1e6
-let x2l_ua          = x1l_ua*exp((v2l_v - v1l_v)/vt)
-let x2r_ua          = x1r_ua*exp((v2r_v - v1r_v)/vt)
+let x2l_ua          = x1l_ua*exp((v2l_v - v1l_v)/vt)/4
+let x2r_ua          = x1r_ua*exp((v2r_v - v1r_v)/vt)/4
 let x1_design_ua    = 1.12*if1d[0]*1e6
 let x2_design_ua    = 1.02*if1d[0]*1e6
 let drift_mv        = 1e3*vecmax(abs(v1l - v1l[0]))

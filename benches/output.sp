@@ -22,7 +22,7 @@ CNORT  ul     0      1p
 
 * splitter, core and output mirror
 XS     vdd 0 vcnh ul ur iq ifband_splitter
-XC     vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r ifband_core
+XC     vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r vb1l vb1r vb2l vb2r ifband_core
 XM     vdd 0 vcnl ylm iout ifband_mirror
 
 * y_L and y_R sensed at the core's ports
@@ -51,6 +51,10 @@ I4A    vdd    si4l   {if4}
 I4B    vdd    si4r   {if4}
 IK4A   ur     0      {if4}
 IK4B   ul     0      {if4}
+IBSA   vdd    vb1l   {if1/4}
+IBSB   vdd    vb1r   {if1/4}
+IBSC   vdd    vb2l   {if1/4}
+IBSD   vdd    vb2r   {if1/4}
 IK3A   n2l    0      {if3}
 IK3B   n2r    0      {if3}
 

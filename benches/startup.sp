@@ -15,6 +15,7 @@ VIP    ip_out   ip       0
 XDAC   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
 +      source source source source sink sink sink sink
 +      source source sink sink source source sink
++      source source source source
 +      ifband_dac_f0
 
 * nominal code 26

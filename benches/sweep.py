@@ -23,6 +23,24 @@ SETTLE = 20e-6
 CYCLES = 20
 
 
+def small_signal(session, low, high):
+    """Frequencies and magnitudes of one .ac sweep at the session's codes and condition."""
+    path = session.deck.parent / "small_signal.txt"
+    session.run(f"ac lin 41 {low} {high}", f"wrdata {path.name} mag(i(vout))")
+    return read_magnitudes(path)
+
+
+def tone_gain(session, peak, tone, name):
+    """Gain of one tone into iin over CYCLES whole cycles from SETTLE: the
+    deck's source IIN takes the tone's amplitude and frequency first."""
+    session.run(f"alter @iin[sin] = [ 0 {peak} {tone} ]")
+    session.run(f"tran 5n {SETTLE + CYCLES / tone} {SETTLE} 5n", "linearize i(vout)",
+                f"wrdata {name}.txt i(vout)")
+    time, (current,) = read_wave(session.deck.parent / f"{name}.txt")
+    time, current = window(time, current, SETTLE, CYCLES, tone)
+    return amplitude(time, current, tone) / peak
+
+
 def main():
     corner = Corner()
     peak = float(os.environ["SIGNOFF_IPEAK"])
@@ -34,15 +52,8 @@ def main():
         result = trim(die)
         # the small-signal gain at the tone, at the codes and condition of the tone
         die.condition(corner.vdd, corner.temp)
-        sweep = session.deck.parent / "small_signal.txt"
-        session.run(f"ac lin 41 {0.9 * tone} {1.1 * tone}", f"wrdata {sweep.name} mag(i(vout))")
-        stop = SETTLE + CYCLES / tone
-        session.run(f"tran 5n {stop} {SETTLE} 5n", "linearize i(vout)", "wrdata sweep.txt i(vout)")
-
-    small = float(np.interp(tone, *read_magnitudes(sweep)))
-    time, (current,) = read_wave(corner.folder / "sweep.txt")
-    time, current = window(time, current, SETTLE, CYCLES, tone)
-    large = amplitude(time, current, tone) / peak
+        small = float(np.interp(tone, *small_signal(session, 0.9 * tone, 1.1 * tone)))
+        large = tone_gain(session, peak, tone, "sweep")
 
     print_trim(result)
     figure("tone_mhz", tone / 1e6)

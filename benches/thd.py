@@ -20,10 +20,14 @@ HARMONICS = 10
 VCE = {
     "core output L": ("xdut.xcore.ycl", ""),
     "core output R": ("xdut.xcore.ycr", ""),
-    "core class-AB sink on n1l": ("xdut.n1l", ""),
-    "core class-AB sink on n1r": ("xdut.n1r", ""),
-    "core class-AB sink on n2l": ("xdut.n2l", ""),
-    "core class-AB sink on n2r": ("xdut.n2r", ""),
+    "core class-AB sink of n1l": ("xdut.xcore.vi1r", ""),
+    "core class-AB sink of n1r": ("xdut.xcore.vi1l", ""),
+    "core class-AB sink of n2l": ("xdut.xcore.vi2r", ""),
+    "core class-AB sink of n2r": ("xdut.xcore.vi2l", ""),
+    "core sink cascode into n1l": ("xdut.n1l", "xdut.xcore.vi1r"),
+    "core sink cascode into n1r": ("xdut.n1r", "xdut.xcore.vi1l"),
+    "core sink cascode into n2l": ("xdut.n2l", "xdut.xcore.vi2r"),
+    "core sink cascode into n2r": ("xdut.n2r", "xdut.xcore.vi2l"),
     "core node-1 cross L": ("xdut.xcore.cxl", "xdut.n1l"),
     "core node-2 cross L": ("xdut.xcore.cxl", "xdut.n2l"),
     "core node-1 cross R": ("xdut.xcore.cxr", "xdut.n1r"),
@@ -71,6 +75,8 @@ def main():
         session.run("save i(vout) " + " ".join(f"v({node})" for node in nodes),
                     f"tran 5n {stop} {SETTLE} 5n")
         highest = {name: session.value(f"vecmax({vce(*pair)})") for name, pair in VCE.items()}
+        # the sinks and their bootstrapped cascodes run on the least headroom
+        lowest = {name: session.value(f"vecmin({vce(*VCE[name])})") for name in VCE if "sink" in name}
         session.run("linearize i(vout)", "wrdata thd.txt i(vout)")
 
     time, (current,) = read_wave(corner.folder / "thd.txt")
@@ -86,6 +92,8 @@ def main():
     worst = max(highest, key=highest.get)
     print(f"* highest VCE: {worst}")
     figure("vce_max_v", highest[worst])
+    least = min(lowest, key=lowest.get)
+    print(f"* lowest VCE of the class-AB sinks and their cascodes: {least}, {lowest[least]:.3f} V")
     print_cpu()
 
 

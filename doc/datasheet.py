@@ -379,7 +379,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 %; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 % and before the core of design notes 1.25; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
@@ -391,7 +391,7 @@ The macro's pins are listed below. The levels and resistances are from `signoff 
 
 ## 3 Electrical characteristics
 
-Each row of the specification and the project's own rows (servo_pm of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
+Each row of the specification and the project's own rows (servo_pm and offpeak_gain of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
@@ -399,11 +399,11 @@ Each row of the specification and the project's own rows (servo_pm of the filter
 
 ## 4 Trim
 
-The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. The result says when a code ran out (ended on 0 or its top code with the value still on the far side of the target), and a die whose final residual is past 1.5 % in f0 or 10 % in Q fails trim (`make trim` exits with status 1). Both codes are static pins. The code laws are listed below; over 20 mismatch samples each (`make trim-range`, design notes 1.22, not part of the run named above) the codes' mean +- 3 sigma spanned F0CODE 32.0 to 53.9 and QCODE 2.4 to 9.5 at slow, and F0CODE 4.6 to 19.5 and QCODE 4.1 to 13.0 at fast.
+The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. The result says when a code ran out (ended on 0 or its top code with the value still on the far side of the target), and a die whose final residual is past 1.5 % in f0 or 10 % in Q fails trim (`make trim` exits with status 1). Both codes are static pins. The code laws are listed below; over 20 mismatch samples each (`make trim-range`, design notes 1.25, not part of the run named above) the codes' mean +- 3 sigma spanned F0CODE 33.0 to 55.9 and QCODE 2.5 to 8.0 at slow, and F0CODE 5.0 to 20.7 and QCODE 4.3 to 10.9 at fast.
 
 | DAC | Law | Nominal code | Step |
 |---|---|---|---|
-| f0, 6 bits | I_0 = (62 + F0CODE)/72 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
+| f0, 6 bits | I_0 = (62 + F0CODE)/80 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
 | Q, 4 bits | If3 = I_0 (9 + QCODE)/185, If4 = If3/5 | 7 | 11 % to 4.2 % of If3 |
 
 The hold bench of the run named above trimmed the nominal die of each corner at 27 C and 3.3 V, then held the codes from -40 to 85 C and 3.0 to 3.6 V. Its codes and worst errors are listed below.
@@ -420,7 +420,7 @@ The response of the whole filter at each corner, untrimmed at codes 26 and 7 at 
 
 ![response](datasheet_response.png)
 
-At full scale the response is not the small-signal one. The gain against the tone's frequency at 1, 10, 20 and 40 uA at typical, each tone after the production trim, is shown below beside the small-signal gain at the same codes ({sweep_record}; this is `make sweep`, whose run design notes 1.23 names, not the run named above). At 20 uA the largest gain is {peak_gain:.2f} at {peak_tone:.2f} MHz, and 5 % either side of f0 the gain is {off_peak}: at 20 uA the gain departs from the .ac response by up to {max_change:+.0f} % (at {change_tone:.2f} MHz). This is finding 29 of the review of the drawn core, and no row yet guards it.
+At full scale the response is not the small-signal one. The gain against the tone's frequency at 1, 10, 20 and 40 uA at typical, each tone after the production trim, is shown below beside the small-signal gain at the same codes ({sweep_record}; this is `make sweep`, whose run design notes 1.25 names, not the run named above). At 20 uA the largest gain is {peak_gain:.2f} at {peak_tone:.2f} MHz, and 5 % either side of f0 the gain is {off_peak}: at 20 uA the gain departs from the .ac response by up to {max_change:+.0f} % (at {change_tone:.2f} MHz). The project row offpeak_gain holds the change at f0 - 5 % and f0 + 5 % at 20 uA within 15 % at every corner (benches/offpeak.py; its figures are in the table of section 3); design notes 1.24, 1.25 and 2.6 give the sources of the change and the core's fix, which answer finding 29 of the review of the drawn core.
 
 ![large-signal sweep](datasheet_sweep.png)
 

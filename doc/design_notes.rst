@@ -144,7 +144,7 @@ core_lag                    3 corners                   1.0 to 1.2
 
 The clean-clone run of ``.ci/run`` on commit b695a39 (2026-12-23, 8 cores, nothing else running), with the new DAC laws of section 1.22, the production trim in the thd and tone benches and the servo row, took 783 s and 79.3 CPU-minutes. The servo deck adds 72 to 94 CPU-s a corner; the thd runs took 178 to 256 s, tone 197 to 209 s, hold 165 to 178 s, noise 92 and 97 s, model 45 to 54 s, and the rest as above.
 
-The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
+The offpeak bench of section 2.6 adds 228 to 267 CPU-s a corner (``signoff run signoff/ifband.toml`` on the working tree committed with that section). The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
 -----------------------
@@ -387,7 +387,86 @@ Tone (MHz)  1 uA             10 uA            20 uA            40 uA
 2.20        0.85 (-1.4 %)    0.82 (-4.3 %)    0.80 (-7.5 %)    0.76 (-11.5 %)
 ==========  ===============  ===============  ===============  ===============
 
-The peak moves down and sharpens with the signal, as finding 29 of the review of the drawn core found on the design before section 1.22: at 20 uA the gain 5 % below f0 is 65 % above its small-signal value and 5 % above f0 10 % below it. The datasheet plots the record beside the .ac response. No change to the circuit has been made for it yet, and no row guards it; it is listed in signoff/pending.
+The peak moves down and sharpens with the signal, as finding 29 of the review of the drawn core found on the design before section 1.22: at 20 uA the gain 5 % below f0 is 65 % above its small-signal value and 5 % above f0 10 % below it. Sections 1.24 to 1.26 measure its sources and change the core; the table above is the design before them, and the record and the datasheet's plot now hold the run of section 1.26.
+
+
+1.24 Sources of the change at full scale
+----------------------------------------
+
+Each source was taken out of the whole filter in turn, on the extracted core of the design committed as 8ea28d6, at typ. A group of npn13G2 devices got a copy of the kit's npn13G2 subcircuit with the named junction capacitances at zero (or its base currents cut 1000 times, ibei and iben), or the extracted capacitors between a net of the left half and one of the right were left out. Each variant was trimmed as in production (27 C, 3.3 V), then took an .ac sweep and tones of 20 uA at 1.90 and 2.10 MHz, each gain against the small-signal gain at the same frequency: the measure of the offpeak bench (section 2.6). These runs were scratch scripts driving trim/'s die fixture on the cells of a signoff sim run; benches/shares.py now holds the same method, and ``make shares`` runs it on the present design (table below this one). The first row reproduced ``make sweep``'s figures of section 1.23 (+65.5 and -10.5 %).
+
+==========================================================================  ======  ==========  ==========
+Taken out                                                                   Codes   f0 - 5 %    f0 + 5 %
+==========================================================================  ======  ==========  ==========
+nothing                                                                     26, 7   +65.5 %     -10.5 %
+base-collector capacitance of the four class-AB sinks                       20, 7   -0.5 %      -9.2 %
+all junction capacitances of the four sinks                                 17, 7   -0.3 %      -9.8 %
+base-collector capacitance of the node-1 sinks                              23, 8   +22.5 %     -7.9 %
+base-collector capacitance of the node-2 sinks                              23, 7   +15.4 %     -10.2 %
+junction capacitances of the output devices                                 23, 8   +60.9 %     -9.2 %
+junction capacitances of the cross devices and their shift junctions        26, 6   +65.6 %     -11.4 %
+junction capacitances of the input devices and their shift junctions        26, 7   +65.8 %     -10.4 %
+junction capacitances of the splitter                                       26, 7   +64.7 %     -10.6 %
+all extracted wiring between an L net and an R net                          25, 7   +54.6 %     -10.5 %
+wiring N1L-N1R, N2L-N2R, N1L-N2R, N1R-N2L                                   25, 7   +48.5 %     -10.0 %
+wiring N1L-N1R, N1L-ycR, N1R-ycL, ycL-ycR                                   26, 7   +56.7 %     -10.8 %
+base currents of every npn13G2 of the core, splitter and servo (1/1000)     26, 9   +859.9 %    -3.0 %
+==========================================================================  ======  ==========  ==========
+
+The class-AB sinks' base-collector capacitance carries the whole rise below f0: each sink has its base on one half's capacitor node and its collector on the other's, 0.24 pF on 128 units at zero bias. Split by node, the node-1 and node-2 sinks carry it about equally, and the shares do not add (either pair alone leaves 15 to 23 %). The wiring between the halves carries about a sixth of it. Written in the halves' common and differential voltages, a bridge C_b between two log-domain nodes adds 2 C_b to the differential capacitance and nothing to the common mode; the node equations are then exact only while the product X_L X_R stays constant, and at full swing the product moves at 2 f0, so a term C_b VT d(ln X_L X_R)/dt times the output state appears at f0, where it changes the damping and the frequency. The fall above f0 is the base currents' (-3 % without them): the bases on a capacitor node draw X/beta, which in the log domain is a loss in X squared, and it also damps the rise below f0 (without base currents the rise is +860 %).
+
+The capacitor array's 50 fF of each node pair (section 1.19) was found by extracting the array alone (the drawn GDS cut below the npn13G2 block, with labels on the trunks): 50.2 fF N1L-N1R and 50.2 fF N2L-N2R, equal for both pairs, while the channels between rows of one node differ between the pairs, so the coupling lay within the rows. Each core row held L and R plates of one node, and a row's L strap ran 1.5 um from the top edge of every plate of the row, R plates included (and the R strap below it beside the L plates): 1.8 fF a plate edge by the extractor's TopMetal1 sidewall rule (162 aF/um over 1.9 um), 32 such edges a node pair, about 56 fF against the 50 fF extracted. The VSS straps parted the straps of a channel but not a strap from its own row's plates.
+
+
+1.25 The core at full scale: sinks, bootstraps and the capacitor array
+----------------------------------------------------------------------
+
+The changes below are each an attempt of section 2.6; this section gives the design as committed.
+
+Node-2 sinks of 32 units. The node-2 sinks share their base with no other device, so they went from 128 to 32 units, a quarter of the bridge. Node 2 then rests VT ln 4 higher at the same sink currents, and every loop through node 2 takes the ratio back in its unit counts: the node-1 cross device has 2 units against its 8-unit shift junction, the node-2 cross device 8 against 2, and the If4 input device 1 against a 2-unit shift (1 x 32 = 16 x 2). Each shifted base carries 10 units, against 16 and 8 before. core_lag read sum_phi 0.0117, 0.0128 and 0.0125 rad at typ, slow and fast (0.0115 to 0.0123 before).
+
+Capacitor array a net a row. Each core row now holds the 8 plates of one net, in the order N1L N2L N1R N2R N2R N1R N2L N1L, so each net's centroid is the array's centre, no strap runs beside a plate of the other half, and the two channels where an L row meets an R row hold no strap (plates 12 um apart, beyond the extractor's 8 um). The extracted N1L-N1R coupling fell from 72 to 22 fF and N2L-N2R from 71 to 5.6 fF.
+
+Bootstrapped cascodes. Each sink's collector now sits on a node (VI) held still by a 2-unit npn13G2 cascode into the other half's node, whose base (VB) is driven by an sg13_lv_pmos source follower from the sink's own base: VB = V_node + VSG, and the cascode's VBE follows the sink's current as the sink's does, so VI = VSG - VT ln(N_sink/2) stays put whatever the current. The sink's base-collector capacitance then lies between its node and a still node, and only the cascode's 4 fF still spans the halves. A fixed cascode would not have helped: its emitter moves as the sink's node does, inverted, and the charge of that node comes from the other half's node through the cascode, the same cross term as before; a fixed gate also starved the sinks at the swing's peaks (section 1.15). The followers are 10 by 1 um in wells tied to their sources and take I_0/4 each from four new sources of ifband_dac_f0; every terminal stays below 1.5 V. An operating point at typ on the cells of the offpeak run of section 2.6 (codes 26 and 7, a scratch deck) put VB1L at 0.94 V and VI1L at 0.25 V with node 1 at 0.58 V, and VB2L at 0.97 V and VI2L at 0.29 V with node 2 at 0.61 V; the thd bench now prints the lowest VCE of the sinks and their cascodes over the 20 uA tone. In ``make crossings`` (section 2.5) that was 0.29 V (a node-2 cascode) at slow_3v6 and 0.28 V at ss_bcs, both at -40 C, but at 85 C VSG and the VBE fall together and a node-1 sink ran down to 0.14 V at fast_3v0 and 0.145 V at ff_wcs. That is below the 0.4 V from which the kit states its npn13G2 model valid; at that current density the model's collector current is within e^(-VCE/VT), about 1 %, of its forward value, and every row was met there. A higher VI (a shorter follower) would take the same margin from the cascodes at -40 C; that balance was not tried.
+
+Neutralising capacitors. A 0.2 pF cap_cmim from each node 1 to the other half's output cascode source (ycR for N1L), which moves against that half's node by the cascode's VGS, carries a current against what still crosses the halves, and it also offsets part of the base currents' fall above f0. Its value comes from the runs of section 2.6. Each sits on its own Metal5 bottom plate above the follower rows; the two TopMetal1 lines to the node trunks lie 30 um apart.
+
+f0 DAC. Without the node-2 sinks' 96 units of junction capacitance the nodes lost about 0.4 pF and a typical die trimmed to F0CODE 17 and a fast one to 4, so the f0 DAC's input diode went from 72 to 80 units (and its cascode-bias replica from 18 to 20): I_0 = (62 + F0CODE)/80 of I_P, and the nominal dies trim to 26, 42 and 11 at typ, slow and fast again. ``make trim-range JOBS=3`` on the same tree (2026-12-24, 20 samples each, seed 1) read F0CODE 44.45 +- 3.82 (33.0 to 55.9 at +-3 sigma) and QCODE 5.25 +- 0.91 (2.5 to 8.0) at slow, and F0CODE 12.85 +- 2.60 (5.0 to 20.7) and QCODE 7.60 +- 1.10 (4.3 to 10.9) at fast: every code keeps two codes to spare at both ends, and the 40 dies trimmed within 0.66 % in f0 and 3.07 % in Q. ``make thd-mc JOBS=2`` read THD 0.67 to 2.19 % at 20 uA (mean 1.33 %, 7 of 10 samples above 1 %; H2 0.31 to 2.11 %) and 0.78 to 2.50 % at 40 uA, against 0.71 to 2.27 % (6 of 10) on the core before: with 2-unit node-1 cross devices and node-2 shift junctions the spread stayed about where it was. ``make hold-mc JOBS=2`` read worst Q errors of 4.83 to 9.04 % at typ and 8.34 to 17.12 % at slow, where two samples (17.12 and 16.33 %) are past the q_trimmed limit that the nominal die meets (14.46 %), against one sample at 15.02 % before; no fix for the Q's drift with cold was tried in this change. Both are in signoff/pending.
+
+``make sweep JOBS=5`` on the same design (2026-12-24, the working tree committed with section 2.6, 26 minutes beside other runs) read the gains below, each with its change from the small-signal gain; doc/records/sweep_typ.csv holds the run and the datasheet plots it.
+
+==========  ===============  ===============  ===============  ===============
+Tone (MHz)  1 uA             10 uA            20 uA            40 uA
+==========  ===============  ===============  ===============  ===============
+1.80        0.74 (+0.8 %)    0.75 (+2.3 %)    0.76 (+4.1 %)    0.78 (+6.8 %)
+1.90        1.19 (+1.2 %)    1.22 (+3.7 %)    1.23 (+4.9 %)    1.22 (+3.4 %)
+1.95        1.53 (+1.0 %)    1.55 (+2.3 %)    1.51 (-0.2 %)    1.39 (-8.2 %)
+2.00        1.74 (-0.0 %)    1.70 (-2.7 %)    1.59 (-9.1 %)    1.39 (-20.1 %)
+2.05        1.60 (-1.2 %)    1.53 (-5.3 %)    1.43 (-11.6 %)   1.27 (-21.7 %)
+2.10        1.28 (-1.6 %)    1.25 (-4.4 %)    1.19 (-8.8 %)    1.09 (-16.6 %)
+2.20        0.83 (-1.4 %)    0.82 (-2.2 %)    0.81 (-3.8 %)    0.78 (-7.2 %)
+==========  ===============  ===============  ===============  ===============
+
+The peak no longer moves down or sharpens: the largest change below f0 at 20 uA is +4.9 % (against +65 %). What remains is a compression at and above f0, 9 % at f0 and 12 % at 2.05 MHz at 20 uA, and 20 to 22 % at 40 uA, while THD stays at 0.66 and 0.70 % (thd and thd_40ua at typ). No row judges the gain at f0 at full scale; the offpeak row sees the side above f0.
+
+``make shares JOBS=2`` on the same design (2026-12-24, the working tree committed with section 2.6) read the table below, the same measure as the table of section 1.24.
+
+==========================================================================  ======  ==========  ==========
+Taken out                                                                   Codes   f0 - 5 %    f0 + 5 %
+==========================================================================  ======  ==========  ==========
+nothing (the design as drawn)                                               26, 7   +4.9 %      -8.8 %
+base-collector capacitance of the four class-AB sinks                       23, 7   -6.9 %      -5.6 %
+base-collector capacitance of the sinks' cascodes                           26, 7   +4.5 %      -9.0 %
+junction capacitances of the output devices                                 23, 8   +0.6 %      -8.1 %
+junction capacitances of the cross devices and their shifts                 25, 6   +5.6 %      -8.1 %
+junction capacitances of the input devices and their shifts                 26, 7   +5.1 %      -8.6 %
+junction capacitances of the splitter                                       26, 7   +4.5 %      -9.0 %
+all extracted wiring between an L net and an R net                          26, 7   +6.6 %      -9.4 %
+the neutralising capacitors                                                 26, 7   +10.8 %     -11.3 %
+base currents of every npn13G2 of the core, splitter and servo (1/1000)     25, 9   +13.2 %     +1.8 %
+==========================================================================  ======  ==========  ==========
+
+The fall above f0 is now the base currents' (+1.8 % without them): the bases on a capacitor node draw a loss in the square of the larger half's current, which the bridge's rise had hidden, and the compression at f0 in the sweep is most likely the same loss (the shares table does not measure at f0). The neutralising capacitors take about 6 points off each side, and without the base currents they would overshoot below f0 (+13.2 %). The sinks' base-collector capacitance, now between each node and its still collector, still moves both sides by 3 to 12 points; why it still does was not measured. The cascodes' 4 fF and the wiring between the halves move the result by 2 points at most.
 
 
 2 Attempts at missed limits
@@ -426,4 +505,21 @@ Attempt 2. The splitter copies u_R through a PMOS mirror (XMpd, XMpo, 8 by 4 um)
 
 Attempt 3. The same mirror at 16 by 8 um (two fingers), for more output resistance at the same W/L, read 1.29 % at ss_bcs (H2 0.99 %, H3 0.67 %, gain 3.53) with the same command: better than attempt 2, worse than the design's 8 by 4 um. The splitter's mirror is therefore not the lever, and the committed design keeps 8 by 4 um.
 
-The row stays missed at ss_bcs with its best figure 1.06 % (attempt 1). The three runs moved THD with the large-signal gain at 20 uA (3.53 to 3.92, against a trimmed small-signal peak near 2.1), which is the peak moving with the signal of finding 29 of the review of the drawn core, strongest at ss_bcs where the junctions are largest. Its cause lies in the core's bridging between the halves, which is the next piece of work.
+The row stayed missed at ss_bcs with its best figure 1.06 % (attempt 1). The three runs moved THD with the large-signal gain at 20 uA (3.53 to 3.92, against a trimmed small-signal peak near 2.1), which is the peak moving with the signal of finding 29 of the review of the drawn core, strongest at ss_bcs where the junctions are largest.
+
+Rerun with the core of section 1.25. ``make crossings BENCHES=thd CROSSINGS=ss_bcs JOBS=1`` on the working tree committed with section 2.6 (2026-12-24) read THD 0.69 % at 20 uA (H2 0.30 %, H3 0.49 %, highest VCE 0.99 V): the row is met at ss_bcs. ``make crossings JOBS=2`` on the same tree then ran all four crossings and met every row: startup 0 us at each, function 21.38 dB (ff_wcs) to 24.19 dB (slow_3v6), THD at 20 uA 0.71 % (fast_3v0), 0.58 % (slow_3v6), 0.57 % (ff_wcs) and 0.69 % (ss_bcs), highest VCE 1.02 V.
+
+
+2.6 offpeak_gain
+----------------
+
+The project row offpeak_gain (signoff/ifband.toml) takes benches/offpeak.py: the production trim at 27 C and 3.3 V on the corner's process, then the corner's own supply and temperature, one .ac sweep, and tones of 20 uA at 1.90 and 2.10 MHz (f0 - 5 % and f0 + 5 %), two transients in one session; it prints the larger change of the two gains from the small-signal gain at the same frequency, at most 15 %, with 10 % as the aim. The trim's own sweeps are taken at 27 C and 3.3 V, so at slow and fast they would add the drift of f0 with temperature to the ratio; the bench's one .ac sweep at the corner's condition keeps both gains at one condition. Before any change the design read +65.5 % and -10.5 % at typ (section 1.23). The attempts below are in the order they were made; the figures of attempts 1 and 2 come from scratch runs of the same measure (the method of benches/shares.py, section 1.24) on the extracted netlists, the others from the bench. The THD figures of attempts 1 and 2 are of the same runs at 2.00 MHz (20 cycles, 5 harmonics), where the design before read 0.75 %.
+
+Attempt 1: node-2 sinks of 32 units with the loops' counts re-derived, and the capacitor array a net a row (section 1.25), drawn and extracted. typ +24.7 % and -11.4 %, slow (-40 C, 3.0 V) +37.3 % and -14.7 %. THD at f0 rose to 0.96 % at typ and 0.91 % at slow, close to the thd row's 1 %.
+
+Attempt 2: attempt 1 with bootstrapped cascodes on the node-1 sinks only, added to its extracted netlist with ideal 1 uA sources (not drawn). With 2-unit cascodes typ +14.3 % and -12.2 %, slow +21.9 % and -14.6 %, fast +10.7 % and -8.4 %, and THD at f0 0.54, 0.48 and 0.60 %; with 8-unit cascodes typ +16.0 % and -12.0 %. The same cascodes on the design before attempt 1 left +44.4 % at typ, and on both nodes of that design +23.1 %, so the node-2 units and the array count as well.
+
+Attempt 3: bootstrapped cascodes on the sinks of both nodes, drawn with the followers and their DAC sources. ``signoff sim signoff/ifband.toml offpeak --corner typ,slow,fast`` read 11.16, 18.59 and 8.76 % (typ +10.88 and -11.16 %, slow +18.59 and -16.32 %, fast +8.48 and -8.76 %), and ``signoff sim signoff/ifband.toml thd --corner typ --at ipeak=2e-5`` 0.60 %. The row was missed at slow on both sides.
+
+Attempt 4: attempt 3 with the neutralising capacitors of section 1.25. On attempt 3's extracted netlist with the capacitors added, 0.1, 0.15 and 0.2 pF read at slow +14.1 and -15.1 %, +12.1 and -14.5 %, +9.7 and -11.6 %, and 0.15 and 0.2 pF at typ +6.3 and -9.3 %, +4.9 and -8.7 %; 0.2 pF was drawn. On attempt 1 without the cascodes the capacitors alone had reached +9.8 and -5.8 % at typ with 0.35 pF, but THD at f0 rose to 1.03 % (1.01 % with 0.25 pF, 1.08 % with 0.5 pF), so they were not used alone. ``signoff run signoff/ifband.toml`` on the drawn design (2026-12-24, the working tree committed with this section) read offpeak_gain 8.79, 12.33 and 5.85 % at typ, slow and fast (typ +4.92 and -8.79 %, slow +9.28 and -12.33 %, fast +3.14 and -5.85 %), and THD 0.66, 0.59 and 0.70 % at 20 uA. The row is met at every corner; the aim of 10 % is missed at slow, on the side above f0, where the base currents' fall of section 1.24 remains.
+

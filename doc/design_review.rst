@@ -103,8 +103,10 @@ The table below carries the findings of the review of the drawn core, with the r
                                                                                                                                                             0.0058 at typ
 28   make trim exits 0 on a railed die                medium    the result flags a code that ran out; make trim  tests/test_trim.py: both ends of both      passes; the benches print f0_railed and
                                                                 exits 1 past 1.5 % or 10 %                       codes                                      q_railed
-29   the peak moves with the signal                   high      the designer's, once each source's share is      a swept-tone run; a project row            open: the next piece of work; not started here
-                                                                measured
+29   the peak moves with the signal                   high      node-2 sinks of 32 units; bootstrapped cascodes  offpeak bench, project row offpeak_gain;   fixed: offpeak_gain 8.79, 12.33 and 5.85 % at
+                                                                on the four class-AB sinks; neutralising         make sweep; make shares                    typ, slow and fast against 15 % (aim 10 %
+                                                                capacitors to the other half's yc; capacitor                                                missed at slow; design notes 2.6)
+                                                                array a net a row
 30   thd and tone trim at the corner's own condition  medium    trim at 27 C and 3.3 V, then measure at the      thd, thd_40ua, function and vce_max in CI  fixed for trim, thd and tone; see the CI run
                                                                 corner                                                                                      in design notes 1.12
 31   three records do not match their runs            low       rerun hold-mc on the extracted core; offset      make hold-mc (typ, slow); offset           rerun (design notes 1.22); notes 1.18 names
@@ -114,7 +116,6 @@ The table below carries the findings of the review of the drawn core, with the r
                                                                                                                                                             model puts the cause in the cross devices'
                                                                                                                                                             ratios, not the input devices; in
                                                                                                                                                             signoff/pending
-33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             missed: best 1.06 % of three attempts
-                                                                                                                                                            (design notes 2.5); with finding 29; in
-                                                                                                                                                            signoff/pending
+33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             fixed with finding 29: 0.69 % at ss_bcs, and
+                                                                                                                                                            every crossing's rows met (design notes 2.5)
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================

@@ -7,16 +7,20 @@
 # build/layout/ifband_core.units, and doc/ifband_core_layout.png.
 #
 # Floor plan, bottom to top:
-#   capacitor array   4 x 16 unit cap_cmim in common centroid, dummy ring
-#   npn13G2 block     28 rows of the kit's fixed npn13G2 cell, L and R
+#   capacitor array   4 x 16 unit cap_cmim, a net a row, dummy ring
+#   npn13G2 block     24 rows of the kit's fixed npn13G2 cell, L and R
 #                     interleaved and mirrored about each row's centre,
 #                     dummy units at the row ends
 #   cascode row       the four sg13_hv_nmos cascodes
+#   follower rows     the four sg13_lv_pmos followers of the sinks' cascodes
+#   neutralising caps two cap_cmim from each node 1 to the other half's yc
 # Each side has a field of vertical Metal5 trunks; a net that leaves its
 # row runs on a Metal4 bus to its trunk. Every unit reaches its row's
 # buses on short Metal3 lines. The shifted-base nets (SH1, SH2, SI2, SI4)
 # stay in their own row and reach no trunk.
 import os
+import sys
+
 import pya
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -34,6 +38,12 @@ top = ly.create_cell("ifband_core")
 # ---------------------------------------------------------------
 # layers and helpers
 # ---------------------------------------------------------------
+def fail(message):
+    """Stops the script; klayout -zz prints no SystemExit message, so print it."""
+    print(f"layout/ifband_core.py: {message}", file=sys.stderr, flush=True)
+    raise SystemExit(1)
+
+
 def L(layer, datatype=0):
     return ly.layer(layer, datatype)
 
@@ -103,16 +113,18 @@ def pcell(name, **params):
 # device: (collector, base, emitter, units)
 DEV = {
     "QoutL": ("ycL", "N1L", "VSS", 128), "QoutR": ("ycR", "N1R", "VSS", 128),
-    "Qab1L": ("N1R", "N1L", "VSS", 128), "Qab1R": ("N1L", "N1R", "VSS", 128),
-    "Qab2L": ("N2R", "N2L", "VSS", 128), "Qab2R": ("N2L", "N2R", "VSS", 128),
-    "Qx1L": ("cxL", "SH1L", "N1L", 8), "Qx1R": ("cxR", "SH1R", "N1R", 8),
+    "Qab1L": ("VI1L", "N1L", "VSS", 128), "Qab1R": ("VI1R", "N1R", "VSS", 128),
+    "Qab2L": ("VI2L", "N2L", "VSS", 32), "Qab2R": ("VI2R", "N2R", "VSS", 32),
+    "Qc1L": ("N1R", "VB1L", "VI1L", 2), "Qc1R": ("N1L", "VB1R", "VI1R", 2),
+    "Qc2L": ("N2R", "VB2L", "VI2L", 2), "Qc2R": ("N2L", "VB2R", "VI2R", 2),
+    "Qx1L": ("cxL", "SH1L", "N1L", 2), "Qx1R": ("cxR", "SH1R", "N1R", 2),
     "Qs1L": ("SH1L", "SH1L", "N2L", 8), "Qs1R": ("SH1R", "SH1R", "N2R", 8),
-    "Qx2L": ("cxL", "SH2L", "N2L", 4), "Qx2R": ("cxR", "SH2R", "N2R", 4),
-    "Qs2L": ("SH2L", "SH2L", "N1R", 4), "Qs2R": ("SH2R", "SH2R", "N1L", 4),
+    "Qx2L": ("cxL", "SH2L", "N2L", 8), "Qx2R": ("cxR", "SH2R", "N2R", 8),
+    "Qs2L": ("SH2L", "SH2L", "N1R", 2), "Qs2R": ("SH2R", "SH2R", "N1L", 2),
     "Qi2L": ("cxL", "SI2L", "N1L", 1), "Qi2R": ("cxR", "SI2R", "N1R", 1),
     "Qt2L": ("SI2L", "SI2L", "UL", 8), "Qt2R": ("SI2R", "SI2R", "UR", 8),
     "Qi4L": ("cxL", "SI4L", "N2L", 1), "Qi4R": ("cxR", "SI4R", "N2R", 1),
-    "Qt4L": ("SI4L", "SI4L", "UR", 8), "Qt4R": ("SI4R", "SI4R", "UL", 8),
+    "Qt4L": ("SI4L", "SI4L", "UR", 2), "Qt4R": ("SI4R", "SI4R", "UL", 2),
 }
 DUMMY = "dummy"  # all three terminals on the substrate rail (VSS)
 
@@ -130,17 +142,24 @@ DUMMY = "dummy"  # all three terminals on the substrate rail (VSS)
 #   the small rows VSS lines part the nets that swing with the signal's
 #   logarithm (the cascode sources cx and yc) from the nodes and shifted
 #   bases;
-# - the rows of 128-unit arrays carry VSS on a Metal5 bus over the
+# - the rows of the state arrays carry VSS on a Metal5 bus over the
 #   emitters, so their Metal4 holds only node and yc buses;
 # - a shifted-base bus lies between the row's edge and the node that its
 #   shift junction returns on (SH1L beside N2L, SH2L beside N1R, SI2L
 #   beside UL), which moves with it and so draws no current through the
 #   coupling.
 SHIELD = "VSS"
-LOW, HIGH = -2.36, 2.81  # lowest and highest bus, 0.22 um inside the VSS lines of the 128-unit rows
+LOW, HIGH = -2.36, 2.81  # lowest and highest bus, 0.22 um inside the VSS lines of the state-array rows
 ROW_OUT = ({"QoutL": 16, "QoutR": 16}, {"N1L": [LOW], "ycR": [-0.565], "ycL": [1.015], "N1R": [HIGH]})
-ROW_AB1 = ({"Qab1L": 16, "Qab1R": 16}, {"N1L": [LOW], "N1R": [HIGH]})
-ROW_AB2 = ({"Qab2L": 16, "Qab2R": 16}, {"N2L": [LOW], "N2R": [HIGH]})
+# A sink's collector bus (VI, held still by its cascode) lies between the
+# two halves' node buses of its row.
+ROW_AB1 = ({"Qab1L": 16, "Qab1R": 16}, {"N1L": [LOW], "VI1R": [LOW + 0.9], "VI1L": [HIGH - 0.9], "N1R": [HIGH]})
+ROW_AB2 = ({"Qab2L": 16, "Qab2R": 16}, {"N2L": [LOW], "VI2R": [LOW + 0.9], "VI2L": [HIGH - 0.9], "N2R": [HIGH]})
+
+
+def state_row(units):
+    """A row of the arrays whose bases are capacitor nodes (16 + 16 units)."""
+    return any(units is row[0] for row in (ROW_OUT, ROW_AB1, ROW_AB2))
 
 
 def row_s(units, nets):
@@ -151,16 +170,24 @@ def row_s(units, nets):
     return units, tracks
 
 
-ROWS = [{"O": ROW_OUT, "A": ROW_AB1, "B": ROW_AB2}[kind] for kind in "OABBAO" * 4]
+# eight rows each of the output devices and the node-1 sinks, two of the
+# node-2 sinks, each kind's centroid on the block's centre row
+ROWS = [{"O": ROW_OUT, "A": ROW_AB1, "B": ROW_AB2}[kind] for kind in "OAAOB" "OAAO" "OAAO" "BOAAO"]
 ROWS += [
-    row_s({"Qx1L": 8, "Qx1R": 8, "Qs1L": 8, "Qs1R": 8},
+    row_s({"Qx1L": 2, "Qx1R": 2, "Qs1L": 8, "Qs1R": 8},
           ["SH1L", "N2L", "N1L", SHIELD, "cxL", "cxR", SHIELD, "N1R", "N2R", "SH1R"]),
-    row_s({"Qx2L": 4, "Qx2R": 4, "Qs2L": 4, "Qs2R": 4},
+    row_s({"Qx2L": 8, "Qx2R": 8, "Qs2L": 2, "Qs2R": 2},
           ["SH2L", "N1R", "N2L", SHIELD, "cxL", "cxR", SHIELD, "N2R", "N1L", "SH2R"]),
     row_s({"Qi2L": 1, "Qi2R": 1, "Qt2L": 8, "Qt2R": 8},
           ["SI2L", "UL", "N1L", SHIELD, "cxL", "cxR", SHIELD, "N1R", "UR", "SI2R"]),
-    row_s({"Qi4L": 1, "Qi4R": 1, "Qt4L": 8, "Qt4R": 8},
+    row_s({"Qi4L": 1, "Qi4R": 1, "Qt4L": 2, "Qt4R": 2},
           ["SI4L", "UR", "N2L", SHIELD, "cxL", "cxR", SHIELD, "N2R", "UL", "SI4R"]),
+    # the sinks' cascodes: an L unit's base bus (VB, which follows its own
+    # node) lies low beside that node, its collector runs up to the R node
+    row_s({"Qc1L": 2, "Qc1R": 2},
+          ["VB1L", "N1L", SHIELD, "VI1L", SHIELD, SHIELD, "VI1R", SHIELD, "N1R", "VB1R"]),
+    row_s({"Qc2L": 2, "Qc2R": 2},
+          ["VB2L", "N2L", SHIELD, "VI2L", SHIELD, SHIELD, "VI2R", SHIELD, "N2R", "VB2R"]),
 ]
 COLS = 34          # 32 device places and a dummy at each end
 PX, PY = 5.8, 6.21  # pitch that shares the substrate ring of neighbouring units
@@ -189,7 +216,7 @@ def row_order(units):
     return [DUMMY] * (1 + fill // 2) + order + [DUMMY] * (1 + fill - fill // 2)
 
 
-VSS_BUS = (-0.35, 0.8)  # Metal5 VSS bus over the emitters (y = 0 and 0.45) of the 128-unit rows
+VSS_BUS = (-0.35, 0.8)  # Metal5 VSS bus over the emitters (y = 0 and 0.45) of the state-array rows
 MIRROR_DY = 0.45        # an R unit's origin above the row's centre
 
 
@@ -202,8 +229,8 @@ RING_LO, RING_HI = -2.88, 3.33  # centre lines of a unit's substrate ring, below
 
 # trunk fields: innermost first; VSS is innermost, so the capacitor
 # array's Metal5 plate joins it
-FIELD_L = ["VSS", "N1L", "N2L", "ycL", "cxL", "UL"]
-FIELD_R = ["VSS", "N1R", "N2R", "ycR", "cxR", "UR"]
+FIELD_L = ["VSS", "N1L", "N2L", "ycL", "cxL", "UL", "VI1L", "VI2L", "VB1L", "VB2L"]
+FIELD_R = ["VSS", "N1R", "N2R", "ycR", "cxR", "UR", "VI1R", "VI2R", "VB1R", "VB2R"]
 EDGE = 132.0   # inner edge of each field, clear of the capacitor array
 VSS_W = 6.0
 TRUNK_W, TRUNK_P = 1.6, 3.0
@@ -226,17 +253,17 @@ def all_trunk_x(net):
 
 
 PORTS = ("VDD VSS VCNH VCNL UL UR YL YR SH1L SH1R SH2L SH2R SI2L SI2R SI4L SI4R "
-         "N1L N1R N2L N2R").split()
-# Row centres: the 128-unit rows share their substrate rings at the pitch
+         "N1L N1R N2L N2R VB1L VB1R VB2L VB2R").split()
+# Row centres: the state-array rows share their substrate rings at the pitch
 # PY; the small rows, whose buses carry the shifted bases, stand on rings
 # of their own at PY_SMALL (pSD rings abutting), so the VSS line between
 # two of them lies 0.67 um from each row's outer bus instead of 0.22.
 PY_SMALL = 7.11
 ROW_Y = []
 for j, (units, _) in enumerate(ROWS):
-    big_row = any(DEV[d][3] == 128 for d in units)
+    big_row = state_row(units)
     ROW_Y.append(YB0 if j == 0 else ROW_Y[-1] + (PY if big_row else PY_SMALL))
-TRUNK_Y = (-12.0, ROW_Y[-1] + 30.0)
+TRUNK_Y = (-12.0, ROW_Y[-1] + 125.0)  # up past the follower rows and the neutralising capacitors
 for field, sign in ((FIELD_L, -1), (FIELD_R, 1)):
     for net in field:
         x = sign * abs(trunk_x(net))
@@ -255,7 +282,7 @@ def terminal_line(x, y_from, net, tracks, yrow):
     """Metal3 line from a terminal at y_from to its net's nearest track;
     returns the track."""
     if net not in tracks:
-        raise SystemExit(f"net {net} has no bus in the row at y = {yrow}")
+        fail(f"net {net} has no bus in the row at y = {yrow}")
     k = min(tracks[net], key=lambda k: abs(yrow + k - y_from))
     y_to = yrow + k
     grow = 0.15 + max(0.0, 0.25 - abs(y_to - y_from)) / 2  # Metal3 area at least 0.144 um2
@@ -266,7 +293,7 @@ def terminal_line(x, y_from, net, tracks, yrow):
 
 for j, (units, tracks) in enumerate(ROWS):
     yr = ROW_Y[j]
-    big = any(DEV[d][3] == 128 for d in units)  # rows of the 128-unit arrays
+    big = state_row(units)  # rows of the state arrays
     order = row_order(units)
     xs_of = {}
     for i, dev in enumerate(order):
@@ -298,7 +325,7 @@ for j, (units, tracks) in enumerate(ROWS):
         if dev == DUMMY:
             # all three down to the substrate rail below (Metal3 stops
             # 0.3 um above the rail, clear of the lines of the row below,
-            # and a Metal2 jog takes it down); a dummy of a 128-unit row
+            # and a Metal2 jog takes it down); a dummy of a state-array row
             # also meets the VSS bus, which ties the rails to VSS
             yrail, yv = yr + RING_LO, yr + RING_LO + 0.3
             for xx, yy in ((xc, yc), (x, yr), (xb, yb)):
@@ -318,7 +345,7 @@ for j, (units, tracks) in enumerate(ROWS):
             y = yr + k
             xs = list(xs_of.get((net, k), []))
             if not xs and net != SHIELD:
-                raise SystemExit(f"bus {net} at y = {y} has no unit")
+                fail(f"bus {net} at y = {y} has no unit")
             xt = trunk_x(net)
             if net == SHIELD:
                 xs = [-abs(xt), abs(xt)]
@@ -355,19 +382,23 @@ for xe in (x1 - 1.5, x2 + 1.0):
 
 missing = {d: DEV[d][3] - n for d, n in count.items() if n != DEV[d][3]}
 if missing:
-    raise SystemExit(f"unit counts differ from the schematic: {missing}")
+    fail(f"unit counts differ from the schematic: {missing}")
 
 # ---------------------------------------------------------------
 # capacitor array
 # ---------------------------------------------------------------
 # 10 x 10 unit cap_cmim of 20.37 um (0.62 pF each): an 8 x 8 core of 16
 # units for each of N1L, N1R, N2L, N2R and a ring of dummies tied to the
-# bottom plate. Rows a = 0, 3, 4, 7 of the core hold N1, rows 1, 2, 5, 6
-# hold N2, each as L R R L L R R L (the next such row starts with R), so
-# all four centroids fall on the array's centre. Every bottom plate is one
-# Metal5 plate on VSS; each core row has its L strap (TopMetal1) in the
-# channel above and its R strap in the channel below; VSS straps part the
-# two straps of every channel and the plates of every row.
+# bottom plate. Each core row holds one net, in the order N1L N2L N1R N2R
+# N2R N1R N2L N1L, so every net's centroid falls on the array's centre.
+# Every bottom plate is one Metal5 plate on VSS. A row's TopMetal1 strap
+# runs in the channel above or below it to its net's trunk, 1.5 um from
+# the row's own plates; a strap beside plates of the other half couples
+# them across the gap, which the extractor counts within 8 um. No L plate
+# lies in a row or a strap's channel with an R one, and the two channels
+# where an L row meets an R row hold no strap, so their plates stand 12 um
+# apart. VSS straps part the two straps of a channel and the plates of a
+# row.
 CAP_W = 20.37
 CPX, CPY = CAP_W + 4.8, CAP_W + 12.0  # gaps hold a VSS strip; channels two straps and a VSS strap
 CX0 = -(9 * CPX + CAP_W) / 2
@@ -375,17 +406,20 @@ CY0 = 0.0
 CMIM = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_W}u")
 INSET = 0.105  # TopMetal1 top plate inside the MIM edge (PCell)
 box(METAL[5], -EDGE, CY0 - 8.0, EDGE, CY0 + 9 * CPY + CAP_W + 8.0)  # meets both VSS trunks
+CAP_ROWS = ["N1L", "N2L", "N1R", "N2R", "N2R", "N1R", "N2L", "N1L"]
+STRAP_ABOVE = [False, False, True, True, True, False, True, True]  # no strap where L meets R
 
 
 def cap_net(r, c):
     if r in (0, 9) or c in (0, 9):
         return None
-    a, b = r - 1, c - 1
-    pair = ("N1L", "N1R") if a in (0, 3, 4, 7) else ("N2L", "N2R")
-    lr = [0, 1, 1, 0, 0, 1, 1, 0][b]
-    if (a in (3, 7)) or (a in (2, 6)):
-        lr = 1 - lr
-    return pair[lr]
+    return CAP_ROWS[r - 1]
+
+
+def strap_y(r):
+    """Lower edge of core row r's strap, 2 um wide."""
+    y = CY0 + r * CPY
+    return y + CAP_W - INSET + 1.64 if STRAP_ABOVE[r - 1] else y + INSET - 1.64 - 2.0
 
 
 cap_count = {}
@@ -409,26 +443,22 @@ for r in range(10):
                 via(5, xm, ye + dy * 3.5)
             continue
         cap_count[net] = cap_count.get(net, 0) + 1
-        if net.endswith("L"):
-            ys = y + CAP_W - INSET + 1.64  # strap above
+        ys = strap_y(r)
+        if STRAP_ABOVE[r - 1]:
             box(METAL[6], xm - 2.0, y + CAP_W - 1.0, xm + 2.0, ys + 2.0)
         else:
-            ys = y + INSET - 1.64 - 2.0    # strap below
             box(METAL[6], xm - 2.0, ys, xm + 2.0, y + 1.0)
 
 for r in range(1, 9):
-    y = CY0 + r * CPY
-    for net, ys in ((cap_net(r, 1)[:2] + "L", y + CAP_W - INSET + 1.64),
-                    (cap_net(r, 1)[:2] + "R", y + INSET - 1.64 - 2.0)):
-        xt = trunk_x(net)
-        # across every core column to the trunk
-        x_in = CX0 + 8 * CPX + CAP_W / 2 + 2.0 if xt < 0 else CX0 + CPX + CAP_W / 2 - 2.0
-        box(METAL[6], min(xt - 1.0, x_in), ys, max(xt + 1.0, x_in), ys + 2.0)
-        via(5, xt, ys + 1.0)
+    net, ys = cap_net(r, 1), strap_y(r)
+    xt = trunk_x(net)
+    # across every core column to the trunk
+    x_in = CX0 + 8 * CPX + CAP_W / 2 + 2.0 if xt < 0 else CX0 + CPX + CAP_W / 2 - 2.0
+    box(METAL[6], min(xt - 1.0, x_in), ys, max(xt + 1.0, x_in), ys + 2.0)
+    via(5, xt, ys + 1.0)
 
 # VSS strap in the middle of every channel, and a VSS strip in every gap
-# between two plates of a row, each on the plate below through TopVia1,
-# so that no L plate or strap lies beside an R one
+# between two plates of a row, each on the plate below through TopVia1
 for r in range(10):
     y = CY0 + r * CPY
     for c in range(9):
@@ -443,7 +473,7 @@ for r in range(9):
         via(5, k * 20.0, yv)
 
 if any(n != 16 for n in cap_count.values()) or len(cap_count) != 4:
-    raise SystemExit(f"capacitor units differ from the schematic: {cap_count}")
+    fail(f"capacitor units differ from the schematic: {cap_count}")
 
 # ---------------------------------------------------------------
 # cascode row
@@ -507,6 +537,76 @@ yt = YN - 1.35
 box(METAL[1], -EDGE - VSS_W, yt - 0.13, EDGE + VSS_W, yt + 0.13)
 for xt in all_trunk_x("VSS"):
     stack(1, 5, xt, yt)
+
+# ---------------------------------------------------------------
+# follower rows
+# ---------------------------------------------------------------
+# sg13_lv_pmos PCells as in the schematic, two a side above the cascode
+# row, each in an n-well that its own n-tap ties to its source (the
+# cascode's base, VB). Source with tap, drain and gate each run out on a
+# Metal3 line of their own to their trunk: gate to the node, source to
+# VB, drain to VSS.
+FOLLOWERS = [  # name, gate, source, x of the device's origin, y
+    ("XMb1L", "N1L", "VB1L", -110.0, YN + 24.0),
+    ("XMb2L", "N2L", "VB2L", -110.0, YN + 42.0),
+    ("XMb1R", "N1R", "VB1R", 108.3, YN + 24.0),
+    ("XMb2R", "N2R", "VB2R", 108.3, YN + 42.0),
+]
+PMOS = pcell("pmos", w="10u", l="1u", ng=1)  # Activ 0..1.68 x 0..10, S/D Metal1 at x 0.15 and 1.53
+NWELL = L(31)
+for name, gate, source, x0, y0 in FOLLOWERS:
+    place(PMOS, x0, y0)
+    # n-tap left of the device in the same well, joined to the source on Metal1
+    box(NWELL, x0 - 1.6, y0 - 0.31, x0 + 1.99, y0 + 10.31)
+    box(L(1), x0 - 1.3, y0 + 0.3, x0 - 0.52, y0 + 9.7)
+    for k in range(27):
+        cy = y0 + 0.5 + k * 0.34
+        box(CONT, x0 - 0.99, cy - 0.08, x0 - 0.83, cy + 0.08)
+    box(METAL[1], x0 - 1.07, y0, x0 + 0.23, y0 + 10.0)
+    # gate: poly up past the device to a contact
+    box(GATPOLY, x0 + 0.34, y0 + 10.0, x0 + 1.34, y0 + 10.95)
+    box(CONT, x0 + 0.76, y0 + 10.52, x0 + 0.92, y0 + 10.68)
+    box(METAL[1], x0 + 0.64, y0 + 10.4, x0 + 1.04, y0 + 10.8)
+    # drain pad on its Metal1 column
+    box(METAL[1], x0 + 1.33, y0 + 4.8, x0 + 1.73, y0 + 5.2)
+    out = -1 if x0 < 0 else 1  # towards the side's trunk field
+    for net, xv, yv in ((source, x0 - 0.4, y0 + 2.0), ("VSS", x0 + 1.53, y0 + 5.0), (gate, x0 + 0.84, y0 + 10.6)):
+        via(1, xv, yv); pad(2, xv, yv); via(2, xv, yv)
+        xt = trunk_x(net) if net != "VSS" else out * abs(trunk_x("VSS"))
+        box(METAL[3], min(xv, xt) - 0.2, yv - 0.2, max(xv, xt) + 0.2, yv + 0.2)
+        stack(3, 5, xt, yv)
+
+# ---------------------------------------------------------------
+# neutralising capacitors
+# ---------------------------------------------------------------
+# cap_cmim of 11.5 um, each on its own Metal5 bottom plate: the top plate
+# (TopMetal1) runs to its node's trunk across the block, the bottom plate
+# on a Metal5 tab and a Metal4 line under the trunks to the other half's
+# yc trunk. The two TopMetal1 lines lie 30 um apart, far beyond the
+# extractor's 8 um, so the nodes see no coupling between them.
+NEUTRAL = [  # top net, bottom net, x of the MIM's corner, y
+    ("N1L", "ycR", 80.0, YN + 64.0),
+    ("N1R", "ycL", -91.5, YN + 94.0),
+]
+CN = 11.5
+CNEUT = pcell("cmim", w=f"{CN}u", l=f"{CN}u")  # Metal5 from -0.6 to CN + 0.6
+for top_net, bottom_net, xa, ya in NEUTRAL:
+    place(CNEUT, xa, ya)
+    ym = ya + CN / 2
+    # top plate to the node's trunk on TopMetal1
+    xt = trunk_x(top_net)
+    xe = xa + 1.0 if xt < xa else xa + CN - 1.0
+    box(METAL[6], min(xe, xt - 1.0), ym - 1.0, max(xe, xt + 1.0), ym + 1.0)
+    via(5, xt, ym)
+    # bottom plate: a Metal5 tab outward, then Metal4 to the yc trunk
+    xb = trunk_x(bottom_net)
+    side = 1 if xb > xa else -1
+    xtab = xa + CN + 0.6 if side > 0 else xa - 0.6
+    box(METAL[5], xtab, ym - 1.0, xtab + side * 3.0, ym + 1.0)
+    xv = xtab + side * 2.0
+    via(4, xv, ym)
+    box(METAL[4], min(xv, xb) - 0.2, ym - 0.2, max(xv, xb) + 0.2, ym + 0.2)
+    via(4, xb, ym)
 
 # ---------------------------------------------------------------
 # output

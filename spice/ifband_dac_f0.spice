@@ -2,12 +2,13 @@
 * ifband_dac_f0.spice  six-bit f0 trim current DAC
 * ---------------------------------------------------------------
 
-* Unit fingers of the input diode: I_0 = (62 + F0CODE)/72 of I_P. The
+* Unit fingers of the input diode: I_0 = (62 + F0CODE)/80 of I_P. The
 * offset bench takes its design If1 from this count.
-.param dac_f0_input_units = 72
+.param dac_f0_input_units = 80
 
 .subckt ifband_dac_f0 VDD VSS IP F0C5 F0C4 F0C3 F0C2 F0C1 F0C0 VCNH
 + IF1A IF1B IF1C IF1D IF1KA IF1KB IF1KC IF1KD IF2A IF2B IF2KA IF2KB IQ IQREF ISV
++ IB1L IB1R IB2L IB2R
 
 * VCNH is not used: the DAC makes its own cascode biases from I_P.
 
@@ -16,7 +17,7 @@
 * ---------------------------------------------------------------
 
 * input and units
-XMIN      IP     IP     VSS    VSS  sg13_hv_nmos w={0.5u*dac_f0_input_units} l=20u ng={dac_f0_input_units} as=6.87p ad=6.76p ps=63.7u pd=62.5u  ; 72 units, so code 26 gives I_0 = 88/72 I_P = 4.5 uA, the typical die's trim with the drawn core's C_node
+XMIN      IP     IP     VSS    VSS  sg13_hv_nmos w={0.5u*dac_f0_input_units} l=20u ng={dac_f0_input_units} as=7.63p ad=7.51p ps=70.8u pd=69.4u  ; 80 units, so code 26 gives I_0 = 88/80 I_P = 4.1 uA, the typical die's trim with the drawn core's C_node
 XMU62     unit62 IP     VSS    VSS  sg13_hv_nmos w=31u    l=20u   ng=62  as=6.04p    ad=5.89p    ps=56.2u    pd=54.6u  ; fixed part
 XMU5      unit5  IP     VSS    VSS  sg13_hv_nmos w=16u    l=20u   ng=32  as=3.19p    ad=3.04p    ps=29.76u   pd=28.16u
 XMU4      unit4  IP     VSS    VSS  sg13_hv_nmos w=8u     l=20u   ng=16  as=1.67p    ad=1.52p    ps=15.68u   pd=14.08u
@@ -91,6 +92,23 @@ XRPq      VDD    spq    VSS    rppd w=0.5u l=796.5u
 XMPq      cpq    pgate  spq    VDD  sg13_hv_pmos w=8u     l=20u   ng=4   as=2.72p    ad=1.52p    ps=18.72u   pd=9.52u  ; 2/15 of I_0, 0.6 uA
 XMPCq     IQ     pcas   cpq    VDD  sg13_hv_pmos w=2.667u l=1u    ng=1   as=0.907p   ad=0.907p   ps=6.013u   pd=6.013u
 
+* bootstrap sources, I_0/4 each into the core's sink cascode followers;
+* their spread only moves the cascodes' collector level by millivolts
+XRPb1l    VDD    spb1l  VSS    rppd w=0.5u l=421u  ; 0.2 V degeneration as the reference
+XMPb1l    cpb1l  pgate  spb1l  VDD  sg13_hv_pmos w=15u    l=20u   ng=5   as=3.3p     ad=3.3p     ps=22u      pd=22u  ; a quarter of the reference's width
+XMPCb1l   IB1L   pcas   cpb1l  VDD  sg13_hv_pmos w=5u     l=1u    ng=1   as=1.7p     ad=1.7p     ps=10.7u    pd=10.7u
+
+XRPb1r    VDD    spb1r  VSS    rppd w=0.5u l=421u
+XMPb1r    cpb1r  pgate  spb1r  VDD  sg13_hv_pmos w=15u    l=20u   ng=5   as=3.3p     ad=3.3p     ps=22u      pd=22u
+XMPCb1r   IB1R   pcas   cpb1r  VDD  sg13_hv_pmos w=5u     l=1u    ng=1   as=1.7p     ad=1.7p     ps=10.7u    pd=10.7u
+
+XRPb2l    VDD    spb2l  VSS    rppd w=0.5u l=421u
+XMPb2l    cpb2l  pgate  spb2l  VDD  sg13_hv_pmos w=15u    l=20u   ng=5   as=3.3p     ad=3.3p     ps=22u      pd=22u
+XMPCb2l   IB2L   pcas   cpb2l  VDD  sg13_hv_pmos w=5u     l=1u    ng=1   as=1.7p     ad=1.7p     ps=10.7u    pd=10.7u
+
+XRPb2r    VDD    spb2r  VSS    rppd w=0.5u l=421u
+XMPb2r    cpb2r  pgate  spb2r  VDD  sg13_hv_pmos w=15u    l=20u   ng=5   as=3.3p     ad=3.3p     ps=22u      pd=22u
+XMPCb2r   IB2R   pcas   cpb2r  VDD  sg13_hv_pmos w=5u     l=1u    ng=1   as=1.7p     ad=1.7p     ps=10.7u    pd=10.7u
 * ---------------------------------------------------------------
 * NMOS return sinks
 * ---------------------------------------------------------------
@@ -140,13 +158,13 @@ XRNsv     snsv   VSS    VSS    rppd w=0.5u l=424.8u
 * ---------------------------------------------------------------
 
 * bias current I_P/4
-XMBN1     pbias  IP     VSS    VSS  sg13_hv_nmos w=9u     l=20u   ng=18  as=1.83p    ad=1.71p    ps=17.15u   pd=15.84u  ; 18 of the diode's 72 units
+XMBN1     pbias  IP     VSS    VSS  sg13_hv_nmos w=10u    l=20u   ng=20  as=2.03p    ad=1.90p    ps=19.0u    pd=17.6u  ; 20 of the diode's 80 units
 XMBP1     pbias  pbias  VDD    VDD  sg13_hv_pmos w=8u     l=10u   ng=4   as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u
 
 * summing cascode gate
 XMBP2     dcas   pbias  VDD    VDD  sg13_hv_pmos w=8u     l=10u   ng=4   as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u
 XMBC      dcas   dcas   dstack VSS  sg13_hv_nmos w=2u     l=1u    ng=1   as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u  ; quarter of XMSC
-XMBU      dstack dstack VSS    VSS  sg13_hv_nmos w=9u     l=20u   ng=18  as=1.83p    ad=1.71p    ps=17.15u   pd=15.84u  ; input diode replica, at its current density
+XMBU      dstack dstack VSS    VSS  sg13_hv_nmos w=10u    l=20u   ng=20  as=2.03p    ad=1.90p    ps=19.0u    pd=17.6u  ; input diode replica, at its current density
 
 * sink cascode gate
 XMBP3     ncas   pbias  VDD    VDD  sg13_hv_pmos w=8u     l=10u   ng=4   as=2.12p    ad=1.52p    ps=14.12u   pd=9.52u

@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------
+# offpeak.py  the response at full scale 5 % either side of f0
+# ---------------------------------------------------------------
+"""The whole filter, trimmed as in production test (27 C, 3.3 V) and
+moved to the corner's condition, takes a tone of 20 uA (SIGNOFF_IPEAK
+if set) at f0 - 5 % and at f0 + 5 %, two transients in one session. Each
+gain is set against the small-signal gain at the same frequency, codes
+and condition, from one .ac sweep of the same session, and the bench
+prints the change at each tone and the larger of the two in % as
+offpeak_change_pct. A peak that moves or sharpens with the signal shows
+here, where the thd bench at f0 does not see it.
+
+The trim's own sweeps are taken at 27 C and 3.3 V, so at the slow and
+fast corners they would add the drift of f0 with temperature and supply
+to the ratio; the one .ac sweep at the corner's condition keeps the two
+gains at the same condition."""
+
+import os
+
+import numpy as np
+
+from trim.runner import trim
+
+from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
+from .sweep import small_signal, tone_gain
+
+PEAK = 20e-6
+OFFSETS = {"low": -0.05, "high": 0.05}
+
+
+def main():
+    corner = Corner()
+    peak = float(os.environ.get("SIGNOFF_IPEAK", PEAK))
+    tones = {side: F0_TARGET * (1 + offset) for side, offset in OFFSETS.items()}
+
+    session, die = open_die(corner, "offpeak", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {tones['low']})"],
+                            vdd=TRIM_VDD, temp=TRIM_TEMP)
+    with session:
+        result = trim(die)
+        die.condition(corner.vdd, corner.temp)
+        freqs, mags = small_signal(session, 0.9 * F0_TARGET, 1.1 * F0_TARGET)
+        large = {side: tone_gain(session, peak, tone, f"offpeak_{side}") for side, tone in tones.items()}
+
+    print_trim(result)
+    changes = {}
+    for side, tone in tones.items():
+        small = float(np.interp(tone, freqs, mags))
+        changes[side] = 100 * (large[side] / small - 1)
+        figure(f"tone_{side}_mhz", tone / 1e6)
+        figure(f"gain_{side}", large[side])
+        figure(f"small_signal_gain_{side}", small)
+        figure(f"change_{side}_pct", changes[side])
+    figure("offpeak_change_pct", max(abs(change) for change in changes.values()))
+    print_cpu()
+
+
+if __name__ == "__main__":
+    main()

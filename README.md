@@ -57,13 +57,13 @@ From `make test` on commit 8921a9c (filter run of 2026-12-23 21:12 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn two units short of its cross device (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 6.5 % while the model, whose parameters come from block runs, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At the crossings beyond the lock's corners (`make crossings`) the thd row is missed at ss_bcs (best 1.06 % on the extracted core with the production trim, after three recorded attempts, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 6 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) one of 10 dies holds Q within 15.02 % against 15 % (design notes 1.22). These three cases are listed in signoff/pending with their figures. At full scale the filter's peak moves down and sharpens: `make sweep` read a gain at 20 uA 5 % below f0 that is 65 % above the small-signal gain, and 5 % above f0 10 % below it (design notes 1.23, and the datasheet's plot); a strong signal just below the channel is passed with more gain than the .ac response shows. This is listed in signoff/pending too.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn with 6 units where its cross device's ratio needs 8 (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 7 % while the model, which takes every loop's ratio as drawn, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At full scale the response must stay the small-signal one off its centre too: the project row offpeak_gain (benches/offpeak.py) trims the die as in production, then sends tones of 20 uA at f0 - 5 % and f0 + 5 % and allows each gain at most 15 % from the small-signal gain at the same frequency at every corner. Before the core's bootstrapped sink cascodes, node-2 sinks of 32 units, neutralising capacitors and re-drawn capacitor array (design notes 1.24, 1.25 and 2.6) the peak moved down and sharpened with the signal, +65 % at f0 - 5 % at 20 uA; now the largest change at typ is 8.8 %, above f0, and `make sweep` plots the whole response (the datasheet's plot). At f0 itself the gain at 20 uA is 9 % below the small-signal gain, and 20 % at 40 uA, a compression that no row judges (design notes 1.25). At the crossings beyond the lock's corners (`make crossings`) every row is met, THD at ss_bcs included (0.69 %, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 7 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) two of 10 dies hold Q within 17.12 and 16.33 % against 15 % (design notes 1.25); both cases are listed in signoff/pending with their figures.
 
 ## 4 Layout
 
 ![ifband_core layout](doc/ifband_core_layout.png)
 
-doc/ifband_core_layout.png is written by `make layout` (layout/ifband_core.py); it is not drawn by hand. The core is drawn by that one klayout.db script: the capacitor array of 4 x 16 unit cap_cmim in common centroid with a ring of dummies at the bottom, 28 rows of the kit's fixed npn13G2 cell above it (L and R units interleaved in each row, R drawn mirrored, dummies at the row ends), the four cascodes at the top, and a field of Metal5 trunks on each side. It measures 0.165 mm² (signoff's figure ifband_core.area_um2). `make layout` writes build/layout/ifband_core.gds, extracts it with `signoff extract`, and writes build/extracted/ifband_core_units.spice, the netlist that both configurations simulate: Magic's, with the schematic's selft=0 put back on each npn13G2 unit and the shorted dummies left out (design notes 1.19). Neither file is committed.
+doc/ifband_core_layout.png is written by `make layout` (layout/ifband_core.py); it is not drawn by hand. The core is drawn by that one klayout.db script: the capacitor array of 4 x 16 unit cap_cmim with a ring of dummies at the bottom (a net a row, each net's centroid on the centre, design notes 1.25), 24 rows of the kit's fixed npn13G2 cell above it (L and R units interleaved in each row, R drawn mirrored, dummies at the row ends), the four cascodes, then the four sg13_lv_pmos followers of the class-AB sinks' cascodes and the two neutralising capacitors at the top, and a field of Metal5 trunks on each side. It measures 0.201 mm² (signoff's figure ifband_core.area_um2 in `signoff run signoff/ifband_core.toml` on the committed layout). `make layout` writes build/layout/ifband_core.gds, extracts it with `signoff extract`, and writes build/extracted/ifband_core_units.spice, the netlist that both configurations simulate: Magic's, with the schematic's selft=0 put back on each npn13G2 unit and the shorted dummies left out (design notes 1.19). Neither file is committed.
 
 ## 5 Commands
 
@@ -79,7 +79,7 @@ The commands below run the filter, the layout and the regression.
 
 `make trim SEED=7` draws one die from the kit's mismatch models at typical, with the extracted core, trims it by the production procedure (trim/) and prints every code it measured, both codes and the trimmed f0 and Q. It says when a code ran out (ended on 0 or on its top code with the value still on the far side of the target) and exits with status 1 when a final residual is past the specification's limit (1.5 % for f0, 10 % for Q). `make core` runs the core bench on the extracted core (operating point, C_node, the lag of each shifted base and the untrimmed response), and `make core-study` runs the core with other unit counts on its shifted bases and with tones off its peak (design notes 1.14 and 1.15).
 
-The long runs below stay outside CI. Each simulates the extracted core and remakes it first when needed; `JOBS=N` sets how many runs go side by side (2 unless set), and design notes 1.18 and 1.22 give their figures with the run that made each.
+The long runs below stay outside CI. Each simulates the extracted core and remakes it first when needed; `JOBS=N` sets how many runs go side by side (2 unless set), and design notes 1.18, 1.22 and 1.25 give their figures with the run that made each.
 
 | Command | What it does |
 |---|---|
@@ -87,6 +87,7 @@ The long runs below stay outside CI. Each simulates the extracted core and remak
 | `make thd-mc` | the thd bench (20 and 40 uA, production trim) on 10 mismatch samples at typical (`SAMPLES`, seed 1), with each figure's spread |
 | `make hold-mc` | the hold bench on the nominal die and 10 mismatch samples at typical and at slow (seed 1), with each sample's worst f0 and Q error and their spread at each corner |
 | `make crossings` | the startup, tone and thd benches at four corners beyond the lock's three (benches/crossings.toml): fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs); thd runs at 20 uA alone, and `BENCHES=thd CROSSINGS=ss_bcs` gives one run |
+| `make shares` | one offpeak run at typical, then the same measure with each source of the change at full scale taken out in turn (a group of npn13G2 devices with its junction capacitances or base currents removed, the wiring between the halves, the neutralising capacitors; benches/shares.py), a table of the change at f0 - 5 % and f0 + 5 % for each |
 | `make sweep` | the whole filter's gain against frequency (1.80 to 2.20 MHz in 50 kHz steps, `SWEEP_TONES`) at 1, 10, 20 and 40 uA at typical, each tone after the production trim, beside the small-signal gain at the same tone and codes; the table is written to doc/records/sweep_typ.csv with its command, and the datasheet plots it |
 | `make model-records` | `make model`, then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures |
 
