@@ -144,7 +144,7 @@ core_lag                    3 corners                   1.0 to 1.2
 
 The clean-clone run of ``.ci/run`` on commit b695a39 (2026-12-23, 8 cores, nothing else running), with the new DAC laws of section 1.22, the production trim in the thd and tone benches and the servo row, took 783 s and 79.3 CPU-minutes. The servo deck adds 72 to 94 CPU-s a corner; the thd runs took 178 to 256 s, tone 197 to 209 s, hold 165 to 178 s, noise 92 and 97 s, model 45 to 54 s, and the rest as above.
 
-The offpeak bench of section 2.6 adds 228 to 267 CPU-s a corner (``signoff run signoff/ifband.toml`` on the working tree committed with that section). The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
+The offpeak bench of section 2.6 adds 228 to 267 CPU-s a corner (``signoff run signoff/ifband.toml`` on the working tree committed with that section). The clean-clone run of ``.ci/run`` on commit 6b441cd (2026-12-24, 8 cores, nothing else running) took 684 s and 63.9 CPU-minutes in the benches of both configurations, the offpeak bench 207 to 244 CPU-s a corner. The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
 1.13 Start-up from zero
 -----------------------
@@ -521,5 +521,5 @@ Attempt 2: attempt 1 with bootstrapped cascodes on the node-1 sinks only, added 
 
 Attempt 3: bootstrapped cascodes on the sinks of both nodes, drawn with the followers and their DAC sources. ``signoff sim signoff/ifband.toml offpeak --corner typ,slow,fast`` read 11.16, 18.59 and 8.76 % (typ +10.88 and -11.16 %, slow +18.59 and -16.32 %, fast +8.48 and -8.76 %), and ``signoff sim signoff/ifband.toml thd --corner typ --at ipeak=2e-5`` 0.60 %. The row was missed at slow on both sides.
 
-Attempt 4: attempt 3 with the neutralising capacitors of section 1.25. On attempt 3's extracted netlist with the capacitors added, 0.1, 0.15 and 0.2 pF read at slow +14.1 and -15.1 %, +12.1 and -14.5 %, +9.7 and -11.6 %, and 0.15 and 0.2 pF at typ +6.3 and -9.3 %, +4.9 and -8.7 %; 0.2 pF was drawn. On attempt 1 without the cascodes the capacitors alone had reached +9.8 and -5.8 % at typ with 0.35 pF, but THD at f0 rose to 1.03 % (1.01 % with 0.25 pF, 1.08 % with 0.5 pF), so they were not used alone. ``signoff run signoff/ifband.toml`` on the drawn design (2026-12-24, the working tree committed with this section) read offpeak_gain 8.79, 12.33 and 5.85 % at typ, slow and fast (typ +4.92 and -8.79 %, slow +9.28 and -12.33 %, fast +3.14 and -5.85 %), and THD 0.66, 0.59 and 0.70 % at 20 uA. The row is met at every corner; the aim of 10 % is missed at slow, on the side above f0, where the base currents' fall of section 1.24 remains.
+Attempt 4: attempt 3 with the neutralising capacitors of section 1.25. On attempt 3's extracted netlist with the capacitors added, 0.1, 0.15 and 0.2 pF read at slow +14.1 and -15.1 %, +12.1 and -14.5 %, +9.7 and -11.6 %, and 0.15 and 0.2 pF at typ +6.3 and -9.3 %, +4.9 and -8.7 %; 0.2 pF was drawn. On attempt 1 without the cascodes the capacitors alone had reached +9.8 and -5.8 % at typ with 0.35 pF, but THD at f0 rose to 1.03 % (1.01 % with 0.25 pF, 1.08 % with 0.5 pF), so they were not used alone. ``signoff run signoff/ifband.toml`` on the drawn design (2026-12-24, the working tree committed with this section) read offpeak_gain 8.79, 12.33 and 5.85 % at typ, slow and fast (typ +4.92 and -8.79 %, slow +9.28 and -12.33 %, fast +3.14 and -5.85 %), and THD 0.66, 0.59 and 0.70 % at 20 uA. The row is met at every corner; the aim of 10 % is missed at slow, on the side above f0, where the base currents' fall of section 1.24 remains. The clean-clone run of ``.ci/run`` on commit 6b441cd, which carries this design, read the same three figures and ended SIGNOFF PASS in both configurations, with both planted filter faults and the layout fault caught.
 

@@ -33,27 +33,28 @@ The table below is the datasheet's (doc/datasheet.md, section 3), written by `ma
 
 <!-- results table: written by doc/datasheet.py -->
 
-From `make test` on commit 8921a9c (filter run of 2026-12-23 21:12 UTC):
+From `make test` on commit 6b441cd (filter run of 2026-12-24 01:22 UTC):
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at most 3 % | 1.1432 | slow | 1.857 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| q_trimmed | at most 15 % | 14.599 | slow | 0.401 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| trim_f0_residual | at most 1.5 % | 0.50863 | typ sample 1 | 0.9914 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| trim_q_residual | at most 10 % | 2.7799 | typ sample 16 | 7.22 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| offset | at least -400, at most 400 nA | 319.83 | typ, 3sigma of 40 samples | 80.17 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
-| thd | at most 1 % | 0.79737 | fast ipeak=2e-05 | 0.2026 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 60.947 | slow temp=85 | 4.947 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
-| power | at most 0.5 mW | 0.34151 | typ | 0.1585 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 60.947 | slow temp=85 | -1.053 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
-| thd_40ua | at most 1 % | 0.85792 | fast ipeak=4e-05 | 0.1421 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
-| function_typ | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| function | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| vce_max | at most 1.2 V | 1.0785 | fast ipeak=2e-05 | 0.1215 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| f0_trimmed | at most 3 % | 0.87932 | slow | 2.121 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| q_trimmed | at most 15 % | 14.463 | slow | 0.537 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| trim_f0_residual | at most 1.5 % | 0.54941 | typ sample 20 | 0.9506 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
+| thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 60.944 | slow temp=85 | 4.944 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| dynamic_range_62 | at least 62 dB | 60.944 | slow temp=85 | -1.056 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
+| function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.31953 | slow | 0.6805 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| servo_pm | at least 60 deg | 80.839 | fast | 20.84 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| sum_phi | at most 0.015 rad | 0.01232 | slow | 0.00268 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
+| model_f0 | at most 1 % | 0.34781 | slow | 0.6522 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 <!-- end of results table -->
 

@@ -3,7 +3,7 @@
 
 nickel-ifband is a hard macro in IHP SG13G2: the channel filter of a low-IF receiver. It is a current-mode, second-order, class-AB log-domain bandpass at 2.000 MHz with a Q of 10, built from npn13G2 arrays on grounded 10 pF cap_cmim capacitors. A PTAT reference sets every core current through two trim DACs, and each die is trimmed by a 6-bit f0 code and a 4-bit Q code.
 
-Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit 8921a9c: `signoff run signoff/ifband.toml` ended PASS (2026-12-23 21:12 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-23 21:00 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
+Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit 6b441cd: `signoff run signoff/ifband.toml` ended PASS (2026-12-24 01:22 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-24 01:12 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
 
 ## 1 Block diagram
 
@@ -20,7 +20,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 %; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 % and before the core of design notes 1.25; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
@@ -32,46 +32,47 @@ The macro's pins are listed below. The levels and resistances are from `signoff 
 
 ## 3 Electrical characteristics
 
-Each row of the specification and the project's own rows (servo_pm of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
+Each row of the specification and the project's own rows (servo_pm and offpeak_gain of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at most 3 % | 1.1432 | slow | 1.857 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| q_trimmed | at most 15 % | 14.599 | slow | 0.401 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| trim_f0_residual | at most 1.5 % | 0.50863 | typ sample 1 | 0.9914 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| trim_q_residual | at most 10 % | 2.7799 | typ sample 16 | 7.22 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| offset | at least -400, at most 400 nA | 319.83 | typ, 3sigma of 40 samples | 80.17 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
-| thd | at most 1 % | 0.79737 | fast ipeak=2e-05 | 0.2026 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 60.947 | slow temp=85 | 4.947 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
-| power | at most 0.5 mW | 0.34151 | typ | 0.1585 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 60.947 | slow temp=85 | -1.053 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
-| thd_40ua | at most 1 % | 0.85792 | fast ipeak=4e-05 | 0.1421 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
-| function_typ | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| function | at least 18 dB | 24.034 | typ | 6.034 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| vce_max | at most 1.2 V | 1.0785 | fast ipeak=2e-05 | 0.1215 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| f0_trimmed | at most 3 % | 0.87932 | slow | 2.121 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| q_trimmed | at most 15 % | 14.463 | slow | 0.537 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| trim_f0_residual | at most 1.5 % | 0.54941 | typ sample 20 | 0.9506 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
+| thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 60.944 | slow temp=85 | 4.944 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| dynamic_range_62 | at least 62 dB | 60.944 | slow temp=85 | -1.056 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
+| function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.31953 | slow | 0.6805 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| servo_pm | at least 60 deg | 80.839 | fast | 20.84 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| sum_phi | at most 0.015 rad | 0.01232 | slow | 0.00268 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
+| model_f0 | at most 1 % | 0.34781 | slow | 0.6522 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 ## 4 Trim
 
-The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. The result says when a code ran out (ended on 0 or its top code with the value still on the far side of the target), and a die whose final residual is past 1.5 % in f0 or 10 % in Q fails trim (`make trim` exits with status 1). Both codes are static pins. The code laws are listed below; over 20 mismatch samples each (`make trim-range`, design notes 1.22, not part of the run named above) the codes' mean +- 3 sigma spanned F0CODE 32.0 to 53.9 and QCODE 2.4 to 9.5 at slow, and F0CODE 4.6 to 19.5 and QCODE 4.1 to 13.0 at fast.
+The trim runs at 27 C and 3.3 V in production test. Each step is one small-signal .ac sweep of the whole filter: f0 is the geometric mean of the -3 dB points and Q is f0 over their distance. A successive-approximation search sets the six f0 bits from the MSB at QCODE 7, then the four Q bits, keeps every code it measured and ends on the measured code nearest the target; a sweep without a peak or either -3 dB point fails. The result says when a code ran out (ended on 0 or its top code with the value still on the far side of the target), and a die whose final residual is past 1.5 % in f0 or 10 % in Q fails trim (`make trim` exits with status 1). Both codes are static pins. The code laws are listed below; over 20 mismatch samples each (`make trim-range`, design notes 1.25, not part of the run named above) the codes' mean +- 3 sigma spanned F0CODE 33.0 to 55.9 and QCODE 2.5 to 8.0 at slow, and F0CODE 5.0 to 20.7 and QCODE 4.3 to 10.9 at fast.
 
 | DAC | Law | Nominal code | Step |
 |---|---|---|---|
-| f0, 6 bits | I_0 = (62 + F0CODE)/72 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
+| f0, 6 bits | I_0 = (62 + F0CODE)/80 of I_P; If1, If2, Iq and the Q DAC's reference follow I_0 | 26 | 1.6 % to 0.8 % of f0 |
 | Q, 4 bits | If3 = I_0 (9 + QCODE)/185, If4 = If3/5 | 7 | 11 % to 4.2 % of If3 |
 
 The hold bench of the run named above trimmed the nominal die of each corner at 27 C and 3.3 V, then held the codes from -40 to 85 C and 3.0 to 3.6 V. Its codes and worst errors are listed below.
 
 | Corner | F0CODE | QCODE | f0 at trim (MHz) | Q at trim | worst f0 error (%) | worst Q error (%) |
 |---|---|---|---|---|---|---|
-| typ | 26 | 7 | 1.9988 | 10.032 | 0.69 | 6.59 |
-| slow | 42 | 5 | 1.9962 | 10.264 | 1.14 | 14.60 |
-| fast | 12 | 8 | 2.0130 | 10.014 | 0.71 | 3.39 |
+| typ | 26 | 7 | 2.0078 | 9.964 | 0.68 | 5.96 |
+| slow | 42 | 5 | 2.0002 | 10.250 | 0.88 | 14.46 |
+| fast | 11 | 8 | 2.0004 | 9.893 | 0.34 | 6.19 |
 
-The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE 29/6, 28/9, 29/7, 29/7, 31/7, 30/8, 26/7, 30/5, 27/7, 28/7, 23/8, 29/6, 25/9, 24/8, 30/7, 30/7, 22/7, 23/8, 21/9, 26/7.
+The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE 28/6, 31/5, 28/7, 31/5, 28/6, 33/6, 22/7, 25/8, 22/8, 20/8, 20/6, 25/7, 26/7, 21/8, 28/6, 32/6, 21/8, 23/9, 30/6, 26/7.
 
 ## 5 Typical curves
 
@@ -79,17 +80,17 @@ The response of the whole filter at each corner, untrimmed at codes 26 and 7 at 
 
 ![response](datasheet_response.png)
 
-At full scale the response is not the small-signal one. The gain against the tone's frequency at 1, 10, 20 and 40 uA at typical, each tone after the production trim, is shown below beside the small-signal gain at the same codes (generated by benches/runs.py: python3 -m benches.runs sweep build/sweep doc/records/sweep_typ.csv; from the runs under build/sweep: each tone after the production trim, gain over 20 whole cycles from 20 us against the small-signal gain at the same tone and codes; this is `make sweep`, whose run design notes 1.23 names, not the run named above). At 20 uA the largest gain is 2.65 at 1.95 MHz, and 5 % either side of f0 the gain is 2.17 against 1.31 at 1.90 MHz, 1.19 against 1.33 at 2.10 MHz: at 20 uA the gain departs from the .ac response by up to +65 % (at 1.90 MHz). This is finding 29 of the review of the drawn core, and no row yet guards it.
+At full scale the response is not the small-signal one. The gain against the tone's frequency at 1, 10, 20 and 40 uA at typical, each tone after the production trim, is shown below beside the small-signal gain at the same codes (generated by benches/runs.py: python3 -m benches.runs sweep build/sweep doc/records/sweep_typ.csv; from the runs under build/sweep: each tone after the production trim, gain over 20 whole cycles from 20 us against the small-signal gain at the same tone and codes; this is `make sweep`, whose run design notes 1.25 names, not the run named above). At 20 uA the largest gain is 1.59 at 2.00 MHz, and 5 % either side of f0 the gain is 1.23 against 1.18 at 1.90 MHz, 1.19 against 1.30 at 2.10 MHz: at 20 uA the gain departs from the .ac response by up to -12 % (at 2.05 MHz). The project row offpeak_gain holds the change at f0 - 5 % and f0 + 5 % at 20 uA within 15 % at every corner (benches/offpeak.py; its figures are in the table of section 3); design notes 1.24, 1.25 and 2.6 give the sources of the change and the core's fix, which answer finding 29 of the review of the drawn core.
 
 ![large-signal sweep](datasheet_sweep.png)
 
-THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 26 and QCODE 8 (f0 2.0044 MHz, Q 9.760); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.76 % at 20 uA, 0.83 % at 40 uA). The model carries the state equations alone, so its distortion is the lag's H3; the transistors' distortion comes from terms that it leaves out, the capacitance between the halves and the output path among them (design notes 1.15 and 1.17).
+THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 25 and QCODE 7 (f0 1.9912 MHz, Q 9.937); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.66 % at 20 uA, 0.70 % at 40 uA). The model carries the state equations alone, so its distortion is the lag's H3; the transistors' distortion comes from terms that it leaves out, the capacitance between the halves and the output path among them (design notes 1.15 and 1.17).
 
 ![THD](datasheet_thd.png)
 
-The model's output spectrum of a 20 uA tone (generated by benches/model_records.py: python3 -m benches.model_records spectrum --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, F0CODE 26 and QCODE 8; 20 uA tone at 2.000 MHz, 10 cycles after 20 us; THD 0.054 %) holds only odd harmonics, H3 at -65.4 dBc.
+The model's output spectrum of a 20 uA tone (generated by benches/model_records.py: python3 -m benches.model_records spectrum --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, F0CODE 25 and QCODE 7; 20 uA tone at 2.000 MHz, 10 cycles after 20 us; THD 0.051 %) holds only odd harmonics, H3 at -65.8 dBc.
 
-Trim codes and residuals: the transistors' 20 samples at typical from the run named above, beside the model's mismatch draws (generated by benches/model_records.py: python3 -m benches.model_records trim --parameters build/model/spec/model/typ/model_parameters.txt --samples 200; model at typical, 200 mismatch draws (seeds 1 to 200), each trimmed by the production search; sigmas {'k1': 0.05, 'k3': 0.0707, 'k2': 0.106, 'k4': 0.106, 'ky': 0.0125, 'ptat': 0.018, 'residual': 0.006}; 0 draws failed; 200 of 200 draws trimmed).
+Trim codes and residuals: the transistors' 20 samples at typical from the run named above, beside the model's mismatch draws (generated by benches/model_records.py: python3 -m benches.model_records trim --parameters build/model/spec/model/typ/model_parameters.txt --samples 200; model at typical, 200 mismatch draws (seeds 1 to 200), each trimmed by the production search; sigmas {'k1': 0.0791, 'k3': 0.0791, 'k2': 0.106, 'k4': 0.122, 'ky': 0.0125, 'ptat': 0.018, 'residual': 0.006}; 0 draws failed; 200 of 200 draws trimmed).
 
 ![trim](datasheet_trim.png)
 
@@ -109,8 +110,8 @@ model/ifband.sv integrates the left and right state equations of the core in rea
 
 | Corner | model f0 (MHz) | transistors' f0 (MHz) | error (%) | model Q | transistors' Q | C1 (pF) | C2 (pF) | sum of lags (rad) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2.0044 | 1.9988 | 0.28 | 10.34 | 10.03 | 14.71 | 12.87 | 0.0097 |
-| slow | 1.7065 | 1.7010 | 0.32 | 10.42 | 10.03 | 15.99 | 14.01 | 0.0114 |
-| fast | 2.3882 | 2.3844 | 0.16 | 10.71 | 10.37 | 13.45 | 11.75 | 0.0083 |
+| typ | 2.0141 | 2.0078 | 0.31 | 9.94 | 9.96 | 13.89 | 10.94 | 0.0106 |
+| slow | 1.7096 | 1.7037 | 0.35 | 10.03 | 9.95 | 15.11 | 11.96 | 0.0124 |
+| fast | 2.4074 | 2.4027 | 0.20 | 10.26 | 10.10 | 12.69 | 9.93 | 0.0090 |
 
 `make model` runs the model bench at typical and then the model's self-checking bench (model/ifband_tb.sv), which holds the f0 and Q of a step's ringing and the gain of a tone at f0 against the linearised equations of the same parameters.
