@@ -114,16 +114,16 @@ thd-mc: $(EXTRACTED)
 # gain at the same tone; the table is written to doc/records/ with its
 # command.
 SWEEP_TONES ?= 1.80e6,1.85e6,1.90e6,1.95e6,2.00e6,2.05e6,2.10e6,2.15e6,2.20e6
+sweep: $(EXTRACTED)
+	signoff sim $(CONFIG) sweep --corner typ --at ipeak=1e-6,1e-5,2e-5,4e-5 --at freq=$(SWEEP_TONES) \
+	  -j $(JOBS) --out build/sweep || true
+	$(PYTHON) -m benches.runs sweep build/sweep doc/records/sweep_typ.csv
+
 # The sources of the change at full scale off f0: one offpeak run at typ,
 # then the same measure with each source taken out (benches/shares.py).
 shares: $(EXTRACTED)
 	signoff sim $(CONFIG) offpeak --corner typ --out build/shares || true
 	$(PYTHON) -m benches.shares build/shares/spec/offpeak/typ --jobs $(JOBS)
-
-sweep: $(EXTRACTED)
-	signoff sim $(CONFIG) sweep --corner typ --at ipeak=1e-6,1e-5,2e-5,4e-5 --at freq=$(SWEEP_TONES) \
-	  -j $(JOBS) --out build/sweep || true
-	$(PYTHON) -m benches.runs sweep build/sweep doc/records/sweep_typ.csv
 
 # ---------------------------------------------------------------
 # layout
