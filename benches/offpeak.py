@@ -25,29 +25,35 @@ from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, pr
 from .sweep import small_signal, tone_gain
 
 PEAK = 20e-6
-OFFSETS = {"low": -0.05, "high": 0.05}
+TONES = {"low": 0.95 * F0_TARGET, "high": 1.05 * F0_TARGET}
+
+
+def gains(session, peak, name="offpeak"):
+    """Large- and small-signal gain at each tone, at the session's codes and
+    condition; the files written take the name, so that several dies can
+    share a folder."""
+    freqs, mags = small_signal(session, 0.9 * F0_TARGET, 1.1 * F0_TARGET, f"{name}_small_signal")
+    return {side: (tone_gain(session, peak, tone, f"{name}_{side}"), float(np.interp(tone, freqs, mags)))
+            for side, tone in TONES.items()}
 
 
 def main():
     corner = Corner()
     peak = float(os.environ.get("SIGNOFF_IPEAK", PEAK))
-    tones = {side: F0_TARGET * (1 + offset) for side, offset in OFFSETS.items()}
 
-    session, die = open_die(corner, "offpeak", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {tones['low']})"],
+    session, die = open_die(corner, "offpeak", [f"IIN 0 iin dc 0 ac 1 sin(0 {peak} {TONES['low']})"],
                             vdd=TRIM_VDD, temp=TRIM_TEMP)
     with session:
         result = trim(die)
         die.condition(corner.vdd, corner.temp)
-        freqs, mags = small_signal(session, 0.9 * F0_TARGET, 1.1 * F0_TARGET)
-        large = {side: tone_gain(session, peak, tone, f"offpeak_{side}") for side, tone in tones.items()}
+        measured = gains(session, peak)
 
     print_trim(result)
     changes = {}
-    for side, tone in tones.items():
-        small = float(np.interp(tone, freqs, mags))
-        changes[side] = 100 * (large[side] / small - 1)
-        figure(f"tone_{side}_mhz", tone / 1e6)
-        figure(f"gain_{side}", large[side])
+    for side, (large, small) in measured.items():
+        changes[side] = 100 * (large / small - 1)
+        figure(f"tone_{side}_mhz", TONES[side] / 1e6)
+        figure(f"gain_{side}", large)
         figure(f"small_signal_gain_{side}", small)
         figure(f"change_{side}_pct", changes[side])
     figure("offpeak_change_pct", max(abs(change) for change in changes.values()))

@@ -30,15 +30,11 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from trim.runner import Die, Session, trim
 
-from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, ROOT
-from .sweep import small_signal, tone_gain
+from .filter import TRIM_TEMP, TRIM_VDD, ROOT
+from .offpeak import PEAK, TONES, gains
 
-PEAK = 20e-6
-TONES = (0.95 * F0_TARGET, 1.05 * F0_TARGET)
 KIT = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 
 BC = {"cjc": "0", "cjep": "0", "cbco": "0"}  # base-collector: intrinsic, extrinsic, overlap
@@ -130,14 +126,12 @@ def measure(run, folder, name):
     deck.write_text("\n".join([f"shares {name}", f".include {run / 'header.spice'}",
                                f".include {folder / f'{name}_cells.spice'}",
                                f".include {ROOT / 'benches/fixture.sp'}",
-                               f"IIN 0 iin dc 0 ac 1 sin(0 {PEAK} {TONES[0]})", ".end"]) + "\n")
+                               f"IIN 0 iin dc 0 ac 1 sin(0 {PEAK} {TONES['low']})", ".end"]) + "\n")
     with Session(deck, folder / f"{name}.log") as session:
         die = Die(session, TRIM_VDD, TRIM_TEMP)
         result = trim(die)
-        freqs, mags = small_signal(session, 0.9 * F0_TARGET, 1.1 * F0_TARGET)
-        changes = [100 * (tone_gain(session, PEAK, tone, f"{name}_{k}") / float(np.interp(tone, freqs, mags)) - 1)
-                   for k, tone in enumerate(TONES)]
-    return result.f0_code, result.q_code, changes
+        measured = gains(session, PEAK, name)
+    return result.f0_code, result.q_code, [100 * (large / small - 1) for large, small in measured.values()]
 
 
 def main():

@@ -23,9 +23,9 @@ SETTLE = 20e-6
 CYCLES = 20
 
 
-def small_signal(session, low, high):
+def small_signal(session, low, high, name="small_signal"):
     """Frequencies and magnitudes of one .ac sweep at the session's codes and condition."""
-    path = session.deck.parent / "small_signal.txt"
+    path = session.deck.parent / f"{name}.txt"
     session.run(f"ac lin 41 {low} {high}", f"wrdata {path.name} mag(i(vout))")
     return read_magnitudes(path)
 
