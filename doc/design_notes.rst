@@ -469,6 +469,11 @@ base currents of every npn13G2 of the core, splitter and servo (1/1000)     25, 
 The fall above f0 is now the base currents' (+1.8 % without them): the bases on a capacitor node draw a loss in the square of the larger half's current, which the bridge's rise had hidden, and the compression at f0 in the sweep is most likely the same loss (the shares table does not measure at f0). The neutralising capacitors take about 6 points off each side, and without the base currents they would overshoot below f0 (+13.2 %). The sinks' base-collector capacitance, now between each node and its still collector, still moves both sides by 3 to 12 points; why it still does was not measured. The cascodes' 4 fF and the wiring between the halves move the result by 2 points at most.
 
 
+1.26 Bench and tool failures met with the new core
+--------------------------------------------------
+
+The first ``signoff run signoff/ifband.toml`` on the new core (2026-12-24) failed the offset row with no value in any of its 40 samples: the offset deck's sanity check derived the node-2 state from y_L as if the node-2 sinks had 128 units, so the state read four times its design and the deck refused to measure. The check now divides by 4 for the 32-unit sinks, and ``signoff sim signoff/ifband.toml offset --corner typ`` then read 3 sigma bounds of 283.5 nA. The first draw of the new rows stopped in the layout script (a VSS emitter with no bus in the node-2 sink rows, which the script took for small rows by their unit count), but klayout -zz printed nothing and ``make layout`` went on to extract the drawing of the run before, which LVS then refused; the script now prints its error, picks the state-array rows by name, and ``make layout`` removes the old drawing first and stops when no new one is written.
+
 2 Attempts at missed limits
 ===========================
 

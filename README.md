@@ -58,7 +58,7 @@ From `make test` on commit 6b441cd (filter run of 2026-12-24 01:22 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn with 6 units where its cross device's ratio needs 8 (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 7 % while the model, which takes every loop's ratio as drawn, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At full scale the response must stay the small-signal one off its centre too: the project row offpeak_gain (benches/offpeak.py) trims the die as in production, then sends tones of 20 uA at f0 - 5 % and f0 + 5 % and allows each gain at most 15 % from the small-signal gain at the same frequency at every corner. Before the core's bootstrapped sink cascodes, node-2 sinks of 32 units, neutralising capacitors and re-drawn capacitor array (design notes 1.24, 1.25 and 2.6) the peak moved down and sharpened with the signal, +65 % at f0 - 5 % at 20 uA; now the largest change at typ is 8.8 %, above f0, and `make sweep` plots the whole response (the datasheet's plot). At f0 itself the gain at 20 uA is 9 % below the small-signal gain, and 20 % at 40 uA, a compression that no row judges (design notes 1.25). At the crossings beyond the lock's corners (`make crossings`) every row is met, THD at ss_bcs included (0.69 %, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 7 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) two of 10 dies hold Q within 17.12 and 16.33 % against 15 % (design notes 1.25); both cases are listed in signoff/pending with their figures.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn with 6 units where its cross device's ratio needs 8 (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 7 % (2.0078 to 2.1505 MHz at typ in the fault's model run of the `make test` named above) while the model, which takes every loop's ratio as drawn, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At full scale the response must stay the small-signal one off its centre too: the project row offpeak_gain (benches/offpeak.py) trims the die as in production, then sends tones of 20 uA at f0 - 5 % and f0 + 5 % and allows each gain at most 15 % from the small-signal gain at the same frequency at every corner. Before the core's bootstrapped sink cascodes, node-2 sinks of 32 units, neutralising capacitors and re-drawn capacitor array (design notes 1.24, 1.25 and 2.6) the peak moved down and sharpened with the signal, +65 % at f0 - 5 % at 20 uA; now the largest change at typ is 8.8 %, above f0, and `make sweep` plots the whole response (the datasheet's plot). At f0 itself the gain at 20 uA is 9 % below the small-signal gain, and 20 % at 40 uA, a compression that no row judges (design notes 1.25). At the crossings beyond the lock's corners (`make crossings`) every row is met, THD at ss_bcs included (0.69 %, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 7 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) two of 10 dies hold Q within 17.12 and 16.33 % against 15 % (design notes 1.25); both cases are listed in signoff/pending with their figures.
 
 ## 4 Layout
 
