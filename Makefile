@@ -119,11 +119,15 @@ sweep: $(EXTRACTED)
 	  -j $(JOBS) --out build/sweep || true
 	$(PYTHON) -m benches.runs sweep build/sweep doc/records/sweep_typ.csv
 
-# The sources of the change at full scale off f0: one offpeak run at typ,
-# then the same measure with each source taken out (benches/shares.py).
+# The sources of the change at full scale: one offpeak run at a corner,
+# then the same measure with each source taken out (benches/shares.py);
+# SHARES=base takes the base currents apart and adds Q's drift.
+SHARES        ?= sources
+SHARES_CORNER ?= typ
 shares: $(EXTRACTED)
-	signoff sim $(CONFIG) offpeak --corner typ --out build/shares || true
-	$(PYTHON) -m benches.shares build/shares/spec/offpeak/typ --jobs $(JOBS)
+	signoff sim $(CONFIG) offpeak --corner $(SHARES_CORNER) --out build/shares_$(SHARES_CORNER) || true
+	$(PYTHON) -m benches.shares build/shares_$(SHARES_CORNER)/spec/offpeak/$(SHARES_CORNER) \
+	  --study $(SHARES) --jobs $(JOBS)
 
 # ---------------------------------------------------------------
 # layout
@@ -175,7 +179,7 @@ MODEL_PARAMS := $(MODEL_OUT)/spec/model/typ/model_parameters.txt
 model: $(EXTRACTED)
 	signoff sim $(CONFIG) model --corner typ --out $(MODEL_OUT)
 	@test -s $(MODEL_PARAMS) || { echo "make model: no $(MODEL_PARAMS)"; exit 1; }
-	iverilog -g2012 -o $(MODEL_OUT)/ifband_tb.vvp \
+	iverilog -g2012 -I model -o $(MODEL_OUT)/ifband_tb.vvp \
 	  $$(awk '{printf "-Pifband_tb.%s=%s ", toupper($$1), $$2}' $(MODEL_PARAMS)) \
 	  model/ifband.sv model/ifband_tb.sv
 	vvp -n $(MODEL_OUT)/ifband_tb.vvp

@@ -11,6 +11,7 @@ trim procedure on mismatch draws of the model)."""
 
 import argparse
 import csv
+import dataclasses
 import math
 import os
 import sys
@@ -22,6 +23,7 @@ import numpy as np
 from trim.measure import MeasureError
 from trim.search import search
 
+from .model_blocks import Parameters
 from .model_sim import ModelError, compile_model, response, run
 from .spectrum import harmonics, thd, window
 
@@ -60,7 +62,7 @@ def read_parameters(path):
         if len(fields) != 2:
             raise SystemExit(f"{path}:{number}: expected 'name value', got {line!r}")
         values[fields[0]] = float(fields[1])
-    needed = {"if1", "if2", "if3", "if4", "iq", "c1", "c2", "vt", "tau1", "tau2", "beta", "beta_x"}
+    needed = {field.name for field in dataclasses.fields(Parameters)}
     if needed - set(values):
         raise SystemExit(f"{path}: missing {', '.join(sorted(needed - set(values)))}")
     return values
@@ -69,11 +71,12 @@ def read_parameters(path):
 def at_codes(nominal, f0_code, q_code, scale=1.0):
     """The parameters at other codes: the f0 code scales every current and
     the Q DAC's reference, the Q code If3 and If4; a shifted base's lag
-    falls as its current rises."""
+    falls as its current rises, and the residual losses follow the
+    currents."""
     f0_scale = scale * (F0_UNITS + f0_code) / (F0_UNITS + F0_NOMINAL)
     q_scale = (Q_UNITS + q_code) / (Q_UNITS + Q_NOMINAL)
     values = dict(nominal)
-    for name in ("if1", "if2", "iq"):
+    for name in ("if1", "if2", "iq", "g1r", "g2r"):
         values[name] = nominal[name] * f0_scale
     for name in ("if3", "if4"):
         values[name] = nominal[name] * f0_scale * q_scale

@@ -27,7 +27,8 @@ def compile_model(folder, parameters, name="model"):
     """Builds the drive bench with these parameter values; returns the image."""
     image = Path(folder) / f"{name}.vvp"
     overrides = [f"-Pifband_drive.{key.upper()}={value:.9e}" for key, value in parameters.items()]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *overrides, *map(str, SOURCES)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(SOURCES[0].parent), "-o", str(image), *overrides,
+                             *map(str, SOURCES)],
                             capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise ModelError(f"iverilog: {(result.stderr or result.stdout).strip()}")

@@ -10,7 +10,8 @@ import numpy as np
 from trim.measure import MeasureError, check_sweep, read_table
 from trim.runner import SessionError, trim
 
-from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
+from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
+from .sweep import tone_gain
 
 PEAK              = 20e-6
 BAND              = 200e3
@@ -18,9 +19,10 @@ MARGIN            = 50e3
 POINTS_PER_DECADE = 1000
 AGREEMENT         = 0.02
 
-# The output current is sensed at 1 V/A, because .noise wants a voltage output
+# The output current is sensed at 1 V/A, because .noise wants a voltage output.
+# IIN carries the tone's sin, which tone_gain alters and .ac and .noise ignore.
 SOURCES = [
-    "IIN     0        iin      dc 0 ac 1",
+    f"IIN     0        iin      dc 0 ac 1 sin(0 {PEAK:g} {F0_TARGET:g})",
     "HSENSE  sense    0        VOUT 1",
 ]
 
@@ -76,6 +78,20 @@ def dynamic_range_db(peak, gain, noise):
         if not (math.isfinite(value) and value > 0):
             raise NoiseError(f"{name} must be positive and finite, got {value}")
     return 20.0 * math.log10(peak * gain / math.sqrt(2.0) / noise)
+
+
+def signal_figures(peak, large, small, noise):
+    """Dynamic range of the tone at full scale (dr_db) beside that of the
+    .ac gain at the same frequency, and the gain's change between them."""
+    dr_db = dynamic_range_db(peak, large, noise)
+    dr_small_signal_db = dynamic_range_db(peak, small, noise)
+    return {
+        "gain":               large,
+        "small_signal_gain":  small,
+        "gain_change_pct":    100.0 * (large / small - 1.0),
+        "dr_small_signal_db": dr_small_signal_db,
+        "dr_db":              dr_db,
+    }
 
 
 # ---------------------------------------------------------------
@@ -154,7 +170,12 @@ def main():
         result = trim(die)
         die.condition(corner.vdd, corner.temp)
         low, high = result.f0 - BAND / 2, result.f0 + BAND / 2
-        gain = gain_at(session, result.f0)
+
+        # The signal is a tone at full scale, because the gain at f0 compresses
+        # there. Its transient runs before .noise, whose save all would keep
+        # every vector of it.
+        small = gain_at(session, F0_TARGET)
+        large = tone_gain(session, PEAK, F0_TARGET, "noise_tone")
         freqs, density, total, poly_power = output_noise(session, low, high)
 
     # The sweep's own total checks the file and the integration
@@ -166,10 +187,11 @@ def main():
 
     noise = band_noise(freqs, density, low, high)
     print_trim(result)
-    figure("gain", gain)
+    figure("tone_mhz", F0_TARGET / 1e6)
     figure("noise_na", noise * 1e9)
     figure("poly_noise_pct", 100 * poly_power / total**2)
-    figure("dr_db", dynamic_range_db(PEAK, gain, noise))
+    for name, value in signal_figures(PEAK, large, small, noise).items():
+        figure(name, value)
     print_cpu()
 
 

@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------
 """The whole filter, trimmed as in production test (27 C, 3.3 V) and
 moved to the corner's condition, takes a tone of 20 uA (SIGNOFF_IPEAK
-if set) at f0 - 5 % and at f0 + 5 %, two transients in one session. Each
-gain is set against the small-signal gain at the same frequency, codes
-and condition, from one .ac sweep of the same session, and the bench
-prints the change at each tone and the larger of the two in % as
-offpeak_change_pct. A peak that moves or sharpens with the signal shows
-here, where the thd bench at f0 does not see it.
+if set) at f0 - 5 %, at f0 and at f0 + 5 %, three transients in one
+session. Each gain is set against the small-signal gain at the same
+frequency, codes and condition, from one .ac sweep of the same session.
+The bench prints the change at each tone, the larger of the two off f0
+in % as offpeak_change_pct, and the change at f0 as centre_change_pct.
+A peak that moves or sharpens with the signal shows off f0, and a
+damping that grows with the swing (the compression of the gain at f0)
+shows at f0.
 
 The trim's own sweeps are taken at 27 C and 3.3 V, so at the slow and
 fast corners they would add the drift of f0 with temperature and supply
@@ -25,7 +27,8 @@ from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, pr
 from .sweep import small_signal, tone_gain
 
 PEAK = 20e-6
-TONES = {"low": 0.95 * F0_TARGET, "high": 1.05 * F0_TARGET}
+TONES = {"low": 0.95 * F0_TARGET, "centre": F0_TARGET, "high": 1.05 * F0_TARGET}
+OFF_F0 = ("low", "high")
 
 
 def gains(session, peak, name="offpeak"):
@@ -56,7 +59,8 @@ def main():
         figure(f"gain_{side}", large)
         figure(f"small_signal_gain_{side}", small)
         figure(f"change_{side}_pct", changes[side])
-    figure("offpeak_change_pct", max(abs(change) for change in changes.values()))
+    figure("offpeak_change_pct", max(abs(changes[side]) for side in OFF_F0))
+    figure("centre_change_pct", abs(changes["centre"]))
     print_cpu()
 
 

@@ -25,12 +25,13 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 NEEDED = {
     "startup": ["start_us"],
     "tone":    ["selectivity_db"],
-    "thd":     ["thd_pct", "h2_pct", "h3_pct", "vce_max_v"],
+    "thd":     ["thd_pct", "h2_pct", "h3_pct", "vce_max_v", "vce_min_v", "sink_vce_margin_v"],
     "hold":    ["f0_error_pct", "q_error_pct"],
     "trim":    ["f0_code", "q_code", "f0_error_pct", "q_error_pct", "f0_railed", "q_railed"],
     "sweep":   ["tone_mhz", "gain", "small_signal_gain", "gain_change_pct"],
 }
-CROSSING_COLUMNS = ["start_us", "selectivity_db", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "cpu_s"]
+CROSSING_COLUMNS = ["start_us", "selectivity_db", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "vce_min_v",
+                    "sink_vce_margin_v", "cpu_s"]
 HOLD_COLUMNS = ["f0_code", "q_code", "f0_error_pct", "f0_worst_temp", "f0_worst_vdd",
                 "q_error_pct", "q_worst_temp", "q_worst_vdd", "cpu_s"]
 
@@ -129,7 +130,8 @@ def hold(folder):
 SAMPLE_COLUMNS = {
     "trim": ["f0_code", "q_code", "f0_mhz", "q", "f0_error_pct", "q_error_pct", "f0_railed", "q_railed",
              "cpu_s"],
-    "thd":  ["f0_code", "q_code", "gain", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "cpu_s"],
+    "thd":  ["f0_code", "q_code", "gain", "thd_pct", "h2_pct", "h3_pct", "vce_max_v", "vce_min_v",
+             "sink_vce_margin_v", "cpu_s"],
 }
 # each code's ends, and the codes a range must keep to spare at each
 CODE_ENDS = {"f0_code": (0, 63), "q_code": (0, 15)}

@@ -6,23 +6,35 @@
 // input is split as the class-AB splitter does, u_L u_R = Iq^2 and
 // u_L - u_R = IIN, and the output is y_L - y_R. Each cross term takes its
 // state through the lag of its shifted base, the first-order term that
-// lowers 1/Q by the sum of the lags at f0.
+// lowers 1/Q by the sum of the lags at f0. Each node pair has its own
+// common-mode and differential capacitance, since the bridge between the
+// halves and the neutralising capacitors load the two modes differently.
 
 module ifband #(
-  parameter real IF1  = 4.0e-6,    // A, cross-term shift current
-  parameter real IF2  = 0.8e-6,    // A, node-1 input
-  parameter real IF3  = 0.364e-6,  // A, node-2 damping
-  parameter real IF4  = 72.7e-9,   // A, node-2 input
-  parameter real IQ   = 4.0e-6,    // A, splitter rest current
-  parameter real C1   = 14.0e-12,  // F, node-1 capacitance
-  parameter real C2   = 13.0e-12,  // F, node-2 capacitance
-  parameter real VT   = 26.3e-3,   // V, nf kT/q
-  parameter real TAU1 = 0.4e-9,    // s, lag of the node-1 cross term's shifted base
-  parameter real TAU2 = 0.4e-9,    // s, lag of the node-2 cross term's shifted base
-  parameter real BETA = 600.0,     // current gain of the state arrays
-  parameter real BETA_X = 600.0,   // current gain of the cross devices
-  parameter real B1   = 2.25,      // state arrays' base currents on node 1: output, sink, servo sense at y/4
-  parameter real DT   = 1.0e-9,    // s, time step
+  parameter real IF1         = 4.0e-6,    // A, cross-term shift current
+  parameter real IF2         = 0.8e-6,    // A, node-1 input
+  parameter real IF3         = 0.364e-6,  // A, node-2 damping
+  parameter real IF4         = 72.7e-9,   // A, node-2 input
+  parameter real IQ          = 4.0e-6,    // A, splitter rest current
+  parameter real C1          = 14.0e-12,  // F, node-1 pair, differential
+  parameter real C2          = 11.0e-12,  // F, node-2 pair, differential
+  parameter real C1C         = 14.0e-12,  // F, node-1 pair, common mode
+  parameter real C2C         = 11.0e-12,  // F, node-2 pair, common mode
+  parameter real C12         = 0.0,       // F, node-2 pair's differential coupling into node 1
+  parameter real C21         = 0.0,       // F, node-1 pair's differential coupling into node 2
+  parameter real G1R         = 0.0,       // S, node-1 pair's differential loss beyond the terms below
+  parameter real G2R         = 0.0,       // S, node-2 pair's differential loss beyond the terms below
+  parameter real VT          = 26.3e-3,   // V, nf kT/q
+  parameter real TAU1        = 0.3e-9,    // s, lag of the node-1 cross term's shifted base
+  parameter real TAU2        = 0.6e-9,    // s, lag of the node-2 cross term's shifted base
+  parameter real BETA_STATE1 = 535.0,     // output devices and node-1 sinks
+  parameter real BETA_SINK2  = 600.0,     // node-2 sinks
+  parameter real BETA_SENSE  = 445.0,     // servo sense arrays
+  parameter real BETA_CROSS1 = 700.0,     // node-1 cross devices
+  parameter real BETA_CROSS2 = 660.0,     // node-2 cross devices
+  parameter real SENSE_R     = 36.0e3,    // ohm, emitter resistor of a sense array
+  parameter real CANCEL1     = 0.0,       // base-current cancellation into node 1, k/beta_h of its state current
+  parameter real DT          = 1.0e-9,    // s, time step
   // Is ratios of each translinear loop, left and right (1 as drawn)
   parameter real K1L  = 1.0, parameter real K1R = 1.0,  // node-1 cross device to its shift junction
   parameter real K2L  = 1.0, parameter real K2R = 1.0,  // If2 input loop
@@ -45,40 +57,58 @@ module ifband #(
   localparam real IS = 1.0e-15;
 
   // ---------------------------------------------------------------
-  // state equations
+  // terms
   // ---------------------------------------------------------------
 
-  // cross term through its shifted base: If1 e^((V'-V)/Vt)
-  function automatic real cross_term(input real k_cross, input real shifted, input real state);
-    cross_term = k_cross * IF1 * $exp((shifted - state) / VT);
+  `include "ifband_sense.svh"
+
+  // Collector current of a cross device through its shifted base. Its
+  // shift junction carries If1 less the device's base current.
+  function automatic real cross_term(input real k_cross, input real shifted, input real state, input real beta);
+    real ratio;
+    ratio = k_cross * $exp((shifted - state) / VT);
+    cross_term = IF1 * ratio * beta / (beta + ratio);
   endfunction
 
-  // C1 dV1/dt = If1 e^((V2'-V1)/Vt) + If2 e^((V0-V1)/Vt) - Is e^(V1o/Vt), less base currents:
-  // the state arrays on the node, and the other half's node-2 cross device,
-  // whose shift junction returns here
-  function automatic real node1(input real v1, input real i_cross, input real v0,
-                                input real v1_other, input real i_cross2_other,
+  // current into node 1: If1 e^((V2'-V1)/Vt) + If2 e^((V0-V1)/Vt) - Is e^(V1o/Vt), less the base
+  // currents of the arrays on the node and of the other half's node-2 cross device
+  function automatic real node1(input real v1, input real v1_other, input real v0,
+                                input real i_cross, input real i_cross2_other,
+                                input real slope2, input real slope2_other,
                                 input real k_input, input real residual);
-    node1 = ( i_cross
-            + k_input * IF2 * $exp((v0 - v1) / VT)
-            - IS * $exp(v1_other / VT)
-            - B1 * IS * $exp(v1 / VT) / BETA
-            - i_cross2_other / BETA_X
-            + residual ) / C1;
+    real state;
+    state = IS * $exp(v1 / VT);
+    node1 = i_cross * (1.0 + 1.0 / BETA_CROSS1)
+          + k_input * IF2 * $exp((v0 - v1) / VT)
+          - IS * $exp(v1_other / VT)
+          - state * (2.0 / BETA_STATE1 - CANCEL1)
+          - sense(state) / BETA_SENSE
+          - i_cross2_other / BETA_CROSS2
+          - 0.5 * G1R * (v1 - v1_other)
+          - 0.5 * C12 * (slope2 - slope2_other)
+          + residual;
   endfunction
 
-  // C2 dV2/dt = If1 e^((V1o'-V2)/Vt) - If3 + If4 e^((V0o-V2)/Vt) - Is e^(V2o/Vt), less base
-  // currents: the node's own sink, and the node-1 cross device of the same half
-  function automatic real node2(input real v2, input real i_cross, input real v0_other,
-                                input real v2_other, input real i_cross1,
+  // current into node 2: If1 e^((V1o'-V2)/Vt) - If3 + If4 e^((V0o-V2)/Vt) - Is e^(V2o/Vt), less the
+  // base currents of the node's own sink and of the same half's node-1 cross device
+  function automatic real node2(input real v2, input real v2_other, input real v0_other,
+                                input real i_cross, input real i_cross1,
+                                input real slope1, input real slope1_other,
                                 input real k_input, input real residual);
-    node2 = ( i_cross
-            - IF3
-            + k_input * IF4 * $exp((v0_other - v2) / VT)
-            - IS * $exp(v2_other / VT)
-            - IS * $exp(v2 / VT) / BETA
-            - i_cross1 / BETA_X
-            + residual ) / C2;
+    node2 = i_cross * (1.0 + 1.0 / BETA_CROSS2)
+          - IF3
+          + k_input * IF4 * $exp((v0_other - v2) / VT)
+          - IS * $exp(v2_other / VT)
+          - IS * $exp(v2 / VT) / BETA_SINK2
+          - i_cross1 / BETA_CROSS1
+          - 0.5 * G2R * (v2 - v2_other)
+          - 0.5 * C21 * (slope1 - slope1_other)
+          + residual;
+  endfunction
+
+  // slope of one node of a pair, common mode and difference apart
+  function automatic real slope(input real i_own, input real i_other, input real c_common, input real c_diff);
+    slope = 0.5 * (i_own + i_other) / c_common + 0.5 * (i_own - i_other) / c_diff;
   endfunction
 
   // ---------------------------------------------------------------
@@ -95,44 +125,42 @@ module ifband #(
   // ---------------------------------------------------------------
   // A shifted base lags its state by tau, far below a period, so it is
   // taken to first order as S = V - tau dV/dt with the slope of the last
-  // evaluation. A separate state for it would need a step below tau.
+  // evaluation. A separate state for it would need a step below tau. The
+  // couplings between the pairs take the same slopes.
   real v1l, v2l, v1r, v2r;      // capacitor nodes
   real d1l, d2l, d1r, d2r;      // slopes of the last evaluation
   real a1l, a2l, a1r, a2r;      // slopes at the step's start
   real p1l, p2l, p1r, p2r;      // Euler predictor
   real b1l, b2l, b1r, b2r;      // slopes at the predictor
-  real x1l, x2l, x1r, x2r;      // cross currents
 
   localparam real V_REST = VT * $ln(IF1 / IS);
+
+  // the four node slopes at node voltages n and the slopes s of their lags
+  task automatic slopes(input real n1l, n2l, n1r, n2r, s1l, s2l, s1r, s2r,
+                        output real o1l, o2l, o1r, o2r);
+    real x1l, x2l, x1r, x2r, i1l, i2l, i1r, i2r;
+    x1l = cross_term(K1L, n2l - TAU1 * s2l, n1l, BETA_CROSS1);
+    x1r = cross_term(K1R, n2r - TAU1 * s2r, n1r, BETA_CROSS1);
+    x2l = cross_term(K3L, n1r - TAU2 * s1r, n2l, BETA_CROSS2);
+    x2r = cross_term(K3R, n1l - TAU2 * s1l, n2r, BETA_CROSS2);
+    i1l = node1(n1l, n1r, v0l, x1l, x2r, s2l, s2r, K2L, E1L);
+    i1r = node1(n1r, n1l, v0r, x1r, x2l, s2r, s2l, K2R, E1R);
+    i2l = node2(n2l, n2r, v0r, x2l, x1l, s1l, s1r, K4L, E2L);
+    i2r = node2(n2r, n2l, v0l, x2r, x1r, s1r, s1l, K4R, E2R);
+    o1l = slope(i1l, i1r, C1C, C1);  o1r = slope(i1r, i1l, C1C, C1);
+    o2l = slope(i2l, i2r, C2C, C2);  o2r = slope(i2r, i2l, C2C, C2);
+  endtask
 
   always @(posedge clk) begin
     if (reset) begin
       v1l <= V_REST; v2l <= V_REST; v1r <= V_REST; v2r <= V_REST;
       d1l <= 0.0;    d2l <= 0.0;    d1r <= 0.0;    d2r <= 0.0;
     end else begin
-      // slopes now
-      x1l = cross_term(K1L, v2l - TAU1 * d2l, v1l);
-      x1r = cross_term(K1R, v2r - TAU1 * d2r, v1r);
-      x2l = cross_term(K3L, v1r - TAU2 * d1r, v2l);
-      x2r = cross_term(K3R, v1l - TAU2 * d1l, v2r);
-      a1l = node1(v1l, x1l, v0l, v1r, x2r, K2L, E1L);
-      a1r = node1(v1r, x1r, v0r, v1l, x2l, K2R, E1R);
-      a2l = node2(v2l, x2l, v0r, v2r, x1l, K4L, E2L);
-      a2r = node2(v2r, x2r, v0l, v2l, x1r, K4R, E2R);
-
-      // predictor
+      // slopes now, the predictor and the slopes there
+      slopes(v1l, v2l, v1r, v2r, d1l, d2l, d1r, d2r, a1l, a2l, a1r, a2r);
       p1l = v1l + DT * a1l;  p1r = v1r + DT * a1r;
       p2l = v2l + DT * a2l;  p2r = v2r + DT * a2r;
-
-      // slopes at the predictor
-      x1l = cross_term(K1L, p2l - TAU1 * a2l, p1l);
-      x1r = cross_term(K1R, p2r - TAU1 * a2r, p1r);
-      x2l = cross_term(K3L, p1r - TAU2 * a1r, p2l);
-      x2r = cross_term(K3R, p1l - TAU2 * a1l, p2r);
-      b1l = node1(p1l, x1l, v0l, p1r, x2r, K2L, E1L);
-      b1r = node1(p1r, x1r, v0r, p1l, x2l, K2R, E1R);
-      b2l = node2(p2l, x2l, v0r, p2r, x1l, K4L, E2L);
-      b2r = node2(p2r, x2r, v0l, p2l, x1r, K4R, E2R);
+      slopes(p1l, p2l, p1r, p2r, a1l, a2l, a1r, a2r, b1l, b2l, b1r, b2r);
 
       // corrector, the mean of both slopes
       v1l <= v1l + 0.5 * DT * (a1l + b1l);  v1r <= v1r + 0.5 * DT * (a1r + b1r);

@@ -8,9 +8,13 @@
 module ifband_tb #(
   parameter real IF1 = 4.0e-6, parameter real IF2 = 0.8e-6, parameter real IF3 = 0.364e-6,
   parameter real IF4 = 72.7e-9, parameter real IQ = 4.0e-6,
-  parameter real C1 = 14.0e-12, parameter real C2 = 13.0e-12, parameter real VT = 26.3e-3,
-  parameter real TAU1 = 0.4e-9, parameter real TAU2 = 0.4e-9, parameter real DT = 1.0e-9,
-  parameter real BETA = 600.0, parameter real BETA_X = 600.0, parameter real B1 = 2.25
+  parameter real C1 = 14.0e-12, parameter real C2 = 11.0e-12, parameter real C1C = 14.0e-12,
+  parameter real C2C = 11.0e-12, parameter real C12 = 0.0, parameter real C21 = 0.0,
+  parameter real G1R = 0.0, parameter real G2R = 0.0, parameter real VT = 26.3e-3,
+  parameter real TAU1 = 0.3e-9, parameter real TAU2 = 0.6e-9, parameter real DT = 1.0e-9,
+  parameter real BETA_STATE1 = 535.0, parameter real BETA_SINK2 = 600.0, parameter real BETA_SENSE = 445.0,
+  parameter real BETA_CROSS1 = 700.0, parameter real BETA_CROSS2 = 660.0,
+  parameter real SENSE_R = 36.0e3, parameter real CANCEL1 = 0.0
 );
 
   localparam real PI        = 3.141592653589793;
@@ -27,8 +31,10 @@ module ifband_tb #(
   real iin = 0.0;
   real iout;
 
-  ifband #(.IF1(IF1), .IF2(IF2), .IF3(IF3), .IF4(IF4), .IQ(IQ), .C1(C1), .C2(C2), .VT(VT),
-           .TAU1(TAU1), .TAU2(TAU2), .DT(DT), .BETA(BETA), .BETA_X(BETA_X), .B1(B1))
+  ifband #(.IF1(IF1), .IF2(IF2), .IF3(IF3), .IF4(IF4), .IQ(IQ), .C1(C1), .C2(C2), .C1C(C1C), .C2C(C2C),
+           .C12(C12), .C21(C21), .G1R(G1R), .G2R(G2R), .VT(VT), .TAU1(TAU1), .TAU2(TAU2), .DT(DT),
+           .BETA_STATE1(BETA_STATE1), .BETA_SINK2(BETA_SINK2), .BETA_SENSE(BETA_SENSE),
+           .BETA_CROSS1(BETA_CROSS1), .BETA_CROSS2(BETA_CROSS2), .SENSE_R(SENSE_R), .CANCEL1(CANCEL1))
     dut (.clk(clk), .reset(reset), .iin(iin), .iout(iout));
 
   task automatic tick;
@@ -42,35 +48,56 @@ module ifband_tb #(
   // Quiescent states from the node balance, then the differential small
   // signal: s C v = A(s) v + b u, with each shifted base as V (1 - s tau).
   // Every entry of A is linear in s, so det(sC - A) is a quadratic.
-  real x1, x2, i1, i2, ii2, ii4, a_coef;
-  real g_x1, g_x2, g_i2, g_i4, g_s1, g_s2;
+
+  real x1, x2, ratio1, ratio2, ie1, ie2, ib1, ib2, copy, load1, load2, inflow;
+  real g_x1, g_x2, g_b1, g_b2, g_i2, g_i4, g_s1, g_s2, g_base1;
   real m11_0, m11_1, m12_0, m12_1, m21_0, m21_1, m22_0, m22_1;  // sC - A = m_0 + s m_1
   real poly2, poly1, poly0, f0_pred, q_pred, gain_pred;
+
+  `include "ifband_sense.svh"
+
+  // cross devices at the present states: emitter and base currents
+  task automatic cross_currents;
+    ratio1 = x2 / x1;
+    ratio2 = x1 / x2;
+    ib1 = IF1 * ratio1 / (BETA_CROSS1 + ratio1);
+    ib2 = IF1 * ratio2 / (BETA_CROSS2 + ratio2);
+    ie1 = ib1 * (BETA_CROSS1 + 1.0);
+    ie2 = ib2 * (BETA_CROSS2 + 1.0);
+  endtask
 
   task automatic predict;
     real w, re11, im11, re22, im22, re12, im12, re21, im21, re_det, im_det, re_v1, im_v1, b1, b2;
     x1 = IF1;
     x2 = IF1;
+    load1 = 1.0 + 2.0 / BETA_STATE1 - CANCEL1;
+    load2 = 1.0 + 1.0 / BETA_SINK2;
     repeat (200) begin
-      x1 = $sqrt((IF1 * x2 + IF2 * IQ) / (1.0 + B1 / BETA + IF1 / (x2 * BETA_X)));
-      a_coef = 1.0 + 1.0 / BETA + IF1 / (x1 * BETA_X);
-      x2 = (-IF3 + $sqrt(IF3 * IF3 + 4.0 * a_coef * (IF1 * x1 + IF4 * IQ))) / (2.0 * a_coef);
+      cross_currents();
+      x1 = $sqrt((x1 * (ie1 - ib2 - sense(x1) / BETA_SENSE) + IF2 * IQ) / load1);
+      inflow = x2 * ie2 + IF4 * IQ;
+      x2 = (-(IF3 + ib1) + $sqrt((IF3 + ib1) * (IF3 + ib1) + 4.0 * load2 * inflow)) / (2.0 * load2);
     end
-    i1  = IF1 * x2 / x1;  // node-1 cross current
-    i2  = IF1 * x1 / x2;  // node-2 cross current
-    ii2 = IF2 * IQ / x1;
-    ii4 = IF4 * IQ / x2;
-    g_x1 = i1 / VT;  g_x2 = i2 / VT;  g_i2 = ii2 / VT;  g_i4 = ii4 / VT;
-    g_s1 = x1 / VT;  g_s2 = x2 / VT;
+    cross_currents();
+    copy = sense(x1);
+    g_x1 = ie1 * BETA_CROSS1 / ((BETA_CROSS1 + ratio1) * VT);
+    g_x2 = ie2 * BETA_CROSS2 / ((BETA_CROSS2 + ratio2) * VT);
+    g_b1 = ib1 * BETA_CROSS1 / ((BETA_CROSS1 + ratio1) * VT);
+    g_b2 = ib2 * BETA_CROSS2 / ((BETA_CROSS2 + ratio2) * VT);
+    g_i2 = IF2 * IQ / x1 / VT;
+    g_i4 = IF4 * IQ / x2 / VT;
+    g_s1 = x1 / VT;
+    g_s2 = x2 / VT;
+    g_base1 = (2.0 / BETA_STATE1 - CANCEL1) * g_s1 + copy / (VT * (1.0 + SENSE_R * copy / VT)) / BETA_SENSE;
 
-    m11_0 = g_x1 + g_i2 - g_s1 + B1 * g_s1 / BETA + g_x2 / BETA_X;
-    m11_1 = C1 - g_x2 * TAU2 / BETA_X;
-    m12_0 = -g_x1 + g_x2 / BETA_X;
-    m12_1 = g_x1 * TAU1;
-    m21_0 = g_x2 - g_x1 / BETA_X;
-    m21_1 = -g_x2 * TAU2;
-    m22_0 = g_x2 + g_i4 - g_s2 + g_s2 / BETA + g_x1 / BETA_X;
-    m22_1 = C2 - g_x1 * TAU1 / BETA_X;
+    m11_0 = g_x1 + g_i2 - g_s1 + g_base1 + g_b2 + G1R;
+    m11_1 = C1 - g_b2 * TAU2;
+    m12_0 = -g_x1 + g_b2;
+    m12_1 = g_x1 * TAU1 + C12;
+    m21_0 = g_x2 - g_b1;
+    m21_1 = -g_x2 * TAU2 + C21;
+    m22_0 = g_x2 + g_i4 - g_s2 + g_s2 / BETA_SINK2 + g_b1 + G2R;
+    m22_1 = C2 - g_b1 * TAU1;
 
     poly2 = m11_1 * m22_1 - m12_1 * m21_1;
     poly1 = m11_0 * m22_1 + m11_1 * m22_0 - m12_0 * m21_1 - m12_1 * m21_0;

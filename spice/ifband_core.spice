@@ -115,8 +115,8 @@ XQab2L    VI2L  N2L   VSS  VSS  ifband_core_row32   ; sink of node 2R: 32, a qua
 * bootstrapped cascodes of the sinks into the other half's nodes
 XQc1L     N1R   VB1L  VI1L VSS  ifband_core_row2    ; 2 units, so 4 fF of base-collector capacitance spans the halves
 XQc2L     N2R   VB2L  VI2L VSS  ifband_core_row2
-XMb1L     VSS   N1L   VB1L VB1L sg13_lv_pmos w=10u l=1u ng=1  ; VSG 0.36 V at 1 uA; below 1.5 V on every terminal
-XMb2L     VSS   N2L   VB2L VB2L sg13_lv_pmos w=10u l=1u ng=1
+XMb1L     VSS   N1L   VB1L VB1L sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; VSG 0.36 V at 1 uA; below 1.5 V on every terminal
+XMb2L     VSS   N2L   VB2L VB2L sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * node-1 cross device and its shift
 * Units on a shifted base are few, since each lags its state by
@@ -168,8 +168,8 @@ XQab2R    VI2R  N2R   VSS  VSS  ifband_core_row32   ; sink of node 2L, matches X
 * bootstrapped cascodes of the sinks into the other half's nodes
 XQc1R     N1L   VB1R  VI1R VSS  ifband_core_row2
 XQc2R     N2L   VB2R  VI2R VSS  ifband_core_row2
-XMb1R     VSS   N1R   VB1R VB1R sg13_lv_pmos w=10u l=1u ng=1
-XMb2R     VSS   N2R   VB2R VB2R sg13_lv_pmos w=10u l=1u ng=1
+XMb1R     VSS   N1R   VB1R VB1R sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMb2R     VSS   N2R   VB2R VB2R sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * node-1 cross device and its shift
 XQx1R     cxR   SH1R  N1R  VSS  ifband_core_row2    ; If1 e^(V2R-V1R)

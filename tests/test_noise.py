@@ -7,8 +7,12 @@ import math
 import numpy as np
 import pytest
 
-from benches.noise import (MARGIN, POINTS_PER_DECADE, SPECTRUM, SUMMARY, NoiseError, band_noise,
-                           dynamic_range_db, newest_plot, read_spectrum, summary_totals)
+from benches.filter import F0_TARGET
+from benches.noise import (MARGIN, PEAK, POINTS_PER_DECADE, SOURCES, SPECTRUM, SUMMARY, NoiseError,
+                           band_noise, dynamic_range_db, newest_plot, read_spectrum, signal_figures,
+                           summary_totals)
+from benches.spectrum import SpectrumError
+from benches.sweep import CYCLES, SETTLE, tone_gain
 from trim.runner import SessionError
 
 F0 = 2.0e6
@@ -100,6 +104,67 @@ def test_doubled_density_costs_6_db():
 def test_dynamic_range_bad_input(peak, gain, noise):
     with pytest.raises(NoiseError, match="positive and finite"):
         dynamic_range_db(peak, gain, noise)
+
+
+def test_compressed_tone_costs_its_share():
+    # A tone 9 % below the .ac gain reads 0.82 dB less than the small-signal figure
+    noise = 20e-6 * 1.6 / math.sqrt(2.0) / 1000.0
+    figures = signal_figures(20e-6, 0.91 * 1.6, 1.6, noise)
+
+    assert figures["dr_small_signal_db"] == pytest.approx(60.0, abs=1e-9)
+    assert figures["dr_db"] == pytest.approx(60.0 + 20 * math.log10(0.91), abs=1e-9)
+    assert figures["dr_small_signal_db"] - figures["dr_db"] == pytest.approx(0.8192, abs=1e-4)
+    assert figures["gain_change_pct"] == pytest.approx(-9.0, abs=1e-9)
+    assert (figures["gain"], figures["small_signal_gain"]) == (0.91 * 1.6, 1.6)
+
+
+@pytest.mark.parametrize("large, small", [(0.0, 1.6), (math.nan, 1.6), (1.5, 0.0), (1.5, -1.6)])
+def test_bad_gains(large, small):
+    with pytest.raises(NoiseError, match="positive and finite"):
+        signal_figures(20e-6, large, small, 1e-8)
+
+
+# ---------------------------------------------------------------
+# Tone at full scale
+# ---------------------------------------------------------------
+
+class ToneSession:
+    """Stands in for ngspice: the transient writes a linearized sine of
+    the given gain, or nothing."""
+
+    def __init__(self, folder, gain, write=True):
+        self.deck = folder / "noise.sp"
+        self.gain = gain
+        self.write = write
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands += commands
+        for command in commands:
+            if command.startswith("wrdata ") and self.write:
+                time = np.arange(0.0, SETTLE + CYCLES / F0_TARGET + 2.5e-9, 5e-9)
+                current = self.gain * PEAK * np.sin(2 * math.pi * F0_TARGET * time + 0.3) + 1e-7
+                wrdata(self.deck.parent / command.split()[1], time, current)
+        return []
+
+
+def test_deck_declares_the_tone():
+    # tone_gain alters IIN's sin, so the deck's source must carry one
+    words = SOURCES[0].lower().split()
+    assert words[:4] == ["iin", "0", "iin", "dc"]
+    assert "ac" in words and f"sin(0 {PEAK:g} {F0_TARGET:g})" in SOURCES[0]
+
+
+def test_tone_gain_of_the_bench(tmp_path):
+    session = ToneSession(tmp_path, 1.43)
+    assert tone_gain(session, PEAK, F0_TARGET, "noise_tone") == pytest.approx(1.43, rel=1e-6)
+    assert session.commands[0] == f"alter @iin[sin] = [ 0 {PEAK} {F0_TARGET} ]"
+    assert (tmp_path / "noise_tone.txt").is_file()
+
+
+def test_missing_tone_fails(tmp_path):
+    with pytest.raises(SpectrumError, match="cannot read"):
+        tone_gain(ToneSession(tmp_path, 1.43, write=False), PEAK, F0_TARGET, "noise_tone")
 
 
 # ---------------------------------------------------------------

@@ -90,7 +90,8 @@ def test_trim_range_counts_a_code_near_its_end(tmp_path, capsys):
 
 def test_thd_samples_group_each_amplitude(tmp_path, capsys):
     runs = tmp_path / "spec/thd"
-    text = "f0_code = 26\nq_code = 7\ngain = 2\nthd_pct = {0}\nh2_pct = 0.5\nh3_pct = 0.5\nvce_max_v = 1\n"
+    text = ("f0_code = 26\nq_code = 7\ngain = 2\nthd_pct = {0}\nh2_pct = 0.5\nh3_pct = 0.5\nvce_max_v = 1\n"
+            "vce_min_v = 0.4\nsink_vce_margin_v = 0.02\n")
     for number, value in enumerate([0.8, 1.2], 1):
         write_log(runs / f"typ_ipeak_2e-05_sample_{10000 + number}", text.format(value), "command.log")
     write_log(runs / "typ_ipeak_4e-05_sample_10001", text.format(0.9), "command.log")
