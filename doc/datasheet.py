@@ -10,6 +10,7 @@ draws doc/datasheet_*.png. Any missing or unreadable input stops it."""
 
 import csv
 import datetime
+import json
 import math
 import re
 import subprocess
@@ -57,6 +58,18 @@ def verdict(config):
         raise DatasheetError(f"{log.relative_to(ROOT)}: no verdict")
     stamp = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc)
     return found.group(1), stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def run_figure(config, name):
+    """One figure of a configuration's report.json, as signoff measured it."""
+    log = RUNS[config] / "report.json"
+    try:
+        value = json.loads(need(log).read_text())["figures"][name]
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{log.relative_to(ROOT)}: no figure {name}") from None
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise DatasheetError(f"{log.relative_to(ROOT)}: figure {name} is {value!r}")
+    return float(value)
 
 
 def rows_of(config):
@@ -288,6 +301,7 @@ def plot_startup(path):
 def main():
     filter_verdict, filter_time = verdict("ifband")
     core_verdict, core_time = verdict("ifband_core")
+    core_area = run_figure("ifband_core", "ifband_core.area_um2") / 1e6
     head = git_head()
 
     # per-corner figures of the command benches
@@ -314,7 +328,7 @@ def main():
     core_rows = row_table("ifband_core", "core alone, extracted")
     text = TEMPLATE.format(
         head=head, filter_verdict=filter_verdict, filter_time=filter_time, core_verdict=core_verdict,
-        core_time=core_time, rows="\n".join(filter_rows + core_rows),
+        core_time=core_time, core_area=core_area, rows="\n".join(filter_rows + core_rows),
         codes="\n".join(
             f"| {corner} | {hold[corner]['f0_code']:.0f} | {hold[corner]['q_code']:.0f} | "
             f"{hold[corner]['f0_mhz']:.4f} | {hold[corner]['q']:.3f} | {hold[corner]['f0_error_pct']:.2f} | "
@@ -322,7 +336,8 @@ def main():
         model="\n".join(
             f"| {corner} | {model[corner]['model_f0_mhz']:.4f} | {model[corner]['transistor_f0_mhz']:.4f} | "
             f"{model[corner]['f0_error_pct']:.2f} | {model[corner]['model_q']:.2f} | "
-            f"{model[corner]['transistor_q']:.2f} | {model[corner]['c1_pf']:.2f} | {model[corner]['c2_pf']:.2f} | "
+            f"{model[corner]['transistor_q']:.2f} | {model[corner]['q_error_pct']:.2f} | "
+            f"{model[corner]['c1_pf']:.2f} | {model[corner]['c2_pf']:.2f} | "
             f"{model[corner]['sum_phi_rad']:.4f} |" for corner in CORNERS),
         trim_codes=", ".join(f"{s['f0_code']:.0f}/{s['q_code']:.0f}" for s in samples),
         thd_record="; ".join(thd_comments), trim_record="; ".join(trim_comments),
@@ -379,13 +394,13 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 % and before the core of design notes 1.25; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core of commit 51ebdea, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IIN | current in | one VBE (0.631 V at typ, 0.729 V at slow, 0.541 V at fast), 3.10 kOhm at typ (2.83 to 3.35 kOhm); no DC may be drawn from it |
-| IOUT | current out | y_L - y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.28 MOhm at typ (0.14 to 0.62 MOhm) |
+| IIN | current in | one VBE (0.631 V at typ, 0.730 V at slow, 0.542 V at fast), 3.05 kOhm at typ (2.78 to 3.29 kOhm); no DC may be drawn from it |
+| IOUT | current out | y_L - y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.36 MOhm at typ (0.26 to 0.66 MOhm) |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
@@ -424,7 +439,7 @@ At full scale the response is not the small-signal one. The gain against the ton
 
 ![large-signal sweep](datasheet_sweep.png)
 
-THD against the input's peak amplitude at 2.000 MHz. The line is the model ({thd_record}); the squares are the transistors' thd and thd_40ua rows at typical from the run named above ({thd_points}). The model carries the state equations alone, so its distortion is the lag's H3; the transistors' distortion comes from terms that it leaves out, the capacitance between the halves and the output path among them (design notes 1.15 and 1.17).
+THD against the input's peak amplitude at 2.000 MHz. The line is the model ({thd_record}); the squares are the transistors' thd and thd_40ua rows at typical from the run named above ({thd_points}). The model's distortion is the lag's H3 and the base currents' loss in the square of the state; the transistors' distortion also comes from terms that it leaves out, the output path and the capacitance between the halves at full swing among them (design notes 1.15, 1.17 and 1.29).
 
 ![THD](datasheet_thd.png)
 
@@ -440,15 +455,15 @@ Start-up of I_P with a 10 us supply ramp at each corner, from the startup bench 
 
 ## 6 Layout
 
-The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.165 mm2.
+The core is drawn by layout/ifband_core.py (`make layout`) and measures {core_area:.4f} mm2 (signoff's figure ifband_core.area_um2 in the `signoff run signoff/ifband_core.toml` of {core_time}).
 
 ![ifband_core layout](ifband_core_layout.png)
 
 ## 7 Model
 
-model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of the arrays. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 7, C1, C2 and the lags from an .ac of ifband_core with its node loads, Vt and the current gains from a unit npn13G2. The model bench compares its f0 with the whole filter's .ac at the same codes, as listed below.
+model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of every array on a capacitor node and of the cross devices. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 7, Vt from a unit npn13G2 at two currents, and each array's current gain from a diode-connected unit fed that array's own current a unit. An .ac of ifband_core with its node loads, each node pair driven in phase and in antiphase, gives C1, C2, the lags, the capacitance between the halves (the sinks' base-collector capacitance passed on by their cascodes, the neutralising capacitors and the wiring) and the differential loss and coupling that the model's own terms do not explain. The model bench compares its f0 and Q with the whole filter's .ac at the same codes (rows model_f0 and model_q), as listed below.
 
-| Corner | model f0 (MHz) | transistors' f0 (MHz) | error (%) | model Q | transistors' Q | C1 (pF) | C2 (pF) | sum of lags (rad) |
+| Corner | model f0 (MHz) | transistors' f0 (MHz) | f0 error (%) | model Q | transistors' Q | Q error (%) | C1 (pF) | C2 (pF) | sum of lags (rad) |
 |---|---|---|---|---|---|---|---|---|
 {model}
 

@@ -307,7 +307,7 @@ core and servo fed by the PTAT and both DACs              14.71, 12.87  +0.35 % 
 the same, with the arrays' base currents in the model     14.71, 12.87  +0.26 %       9.86
 ========================================================  ============  ============  ==============
 
-The core bench's C_node (13.95 and 12.81 pF at 200 MHz) misses three loads that act at f0: the Miller share of the output devices' base-collector capacitance, since the cascode sources ycL and ycR move against node 1 below their pole near 80 MHz; the servo's 128-unit sense arrays on node 1; and the drains of the DACs' return sinks. With all three the model bench read model_f0 = 0.26, 0.31 and 0.14 % at typ, slow and fast (``--corner typ,slow,fast``), with the model's Q at 9.86, 9.93 and 10.20 against the transistors' 9.54, 9.54 and 9.86 at the same codes. The base currents (current gain 782 for a state unit and 773 for a cross unit at typ) take about 0.17 from 1/Q and 0.1 % from f0. The model leaves out the capacitance that bridges the halves and the feed-forward of the cross devices' base-emitter junctions, which is where the rest of its Q differs.
+The core bench's C_node (13.95 and 12.81 pF at 200 MHz) misses three loads that act at f0: the Miller share of the output devices' base-collector capacitance, since the cascode sources ycL and ycR move against node 1 below their pole near 80 MHz; the servo's 128-unit sense arrays on node 1; and the drains of the DACs' return sinks. With all three the model bench read model_f0 = 0.26, 0.31 and 0.14 % at typ, slow and fast (``--corner typ,slow,fast``), with the model's Q at 9.86, 9.93 and 10.20 against the transistors' 9.54, 9.54 and 9.86 at the same codes. The base currents (current gain 782 for a state unit and 773 for a cross unit at typ) take about 0.17 from 1/Q and 0.1 % from f0. The model leaves out the capacitance that bridges the halves and the feed-forward of the cross devices' base-emitter junctions, which is where the rest of its Q differs. The current gains of this section were read with the base current forced, at about 780 times the state devices' current; section 1.29 replaces them and the terms that the model left out.
 
 ``make model`` runs the model bench at typ and then model/ifband_tb.sv, which predicts f0, Q and the gain at f0 from the same parameters (the quiescent states from the node balance, then the determinant of the linearised equations, a quadratic in s) and measures them on a step's ringing and a tone at the predicted f0. It read f0 -0.001 %, Q -0.002 % and gain -0.016 % from the prediction. A copy of the model with If3 raised by 10 % (a scratch run, not kept) failed it on Q (-8.7 %) and gain (-8.7 %) with exit status 1.
 
@@ -474,6 +474,72 @@ The fall above f0 is now the base currents' (+1.8 % without them): the bases on 
 
 The first ``signoff run signoff/ifband.toml`` on the new core (2026-12-24) failed the offset row with no value in any of its 40 samples: the offset deck's sanity check derived the node-2 state from y_L as if the node-2 sinks had 128 units, so the state read four times its design and the deck refused to measure. The check now divides by 4 for the 32-unit sinks, and ``signoff sim signoff/ifband.toml offset --corner typ`` then read 3 sigma bounds of 283.5 nA. The first draw of the new rows stopped in the layout script (a VSS emitter with no bus in the node-2 sink rows, which the script took for small rows by their unit count), but klayout -zz printed nothing and ``make layout`` went on to extract the drawing of the run before, which LVS then refused; the script now prints its error, picks the state-array rows by name, and ``make layout`` removes the old drawing first and stops when no new one is written.
 
+1.27 Shares of the base currents in Q's drift and in the compression at f0
+--------------------------------------------------------------------------
+
+``make shares SHARES=base SHARES_CORNER=slow JOBS=8`` (benches/shares.py, on the design committed as 51ebdea, 2026-12-24) trims the nominal slow die at 27 C and 3.3 V, reads Q at the trimmed codes at -40 and 85 C (3.3 V), and then sends tones of 20 uA at f0 - 5 %, f0 and f0 + 5 % at the slow corner's own -40 C and 3.0 V, once as drawn and once with each group's base currents cut 1000 times (every group at once also at 70 %). The first run of the study shared one folder among its parallel dies, whose trim sweeps are named by their codes alone, so the dies read each other's sweeps; each die now has a folder of its own, and the table below is from the run after that fix.
+
+==================================================================  ======  ========  ========  ========  ======  =======  ======
+Base currents taken out                                             Codes   f0 - 5 %  f0        f0 + 5 %  Q 27 C  Q -40 C  Q 85 C
+==================================================================  ======  ========  ========  ========  ======  =======  ======
+nothing (the design as drawn)                                       42, 5   +9.3 %    -12.1 %   -12.3 %   10.250  11.444   9.399
+every npn13G2 of the core, splitter and servo                       41, 9   +18.8 %   +32.0 %   +2.5 %    10.225  10.215   10.144
+every npn13G2 of the core, splitter and servo, at 70 %              42, 7   +10.7 %   -1.6 %    -7.8 %    9.757   10.483   9.182
+output devices and node-1 sinks (bases on node 1)                   42, 7   +20.1 %   +5.5 %    -7.4 %    10.212  10.793   9.702
+node-2 sinks (bases on node 2)                                      42, 6   +16.0 %   -0.8 %    -8.9 %    10.285  11.138   9.622
+cross devices, shifts, input devices and sink cascodes              41, 6   +1.8 %    -11.3 %   -6.6 %    10.126  11.009   9.469
+splitter                                                            42, 5   +9.3 %    -12.2 %   -12.4 %   10.251  11.445   9.399
+servo sense arrays (bases on node 1)                                42, 6   +8.6 %    -10.5 %   -11.5 %   9.740   10.766   8.991
+==================================================================  ======  ========  ========  ========  ======  =======  ======
+
+The base currents carry the whole drift of Q (2.05 from -40 to 85 C as drawn, 0.07 without them). Of that drift the output devices and node-1 sinks carry 47 %, the node-2 sinks 26 %, the cross devices, shifts and sink cascodes 25 % and the servo's sense arrays 13 %; the splitter carries none. The compression at f0 (-12.1 %) is the bases on the capacitor nodes: 17.6 points from node 1 and 11.3 from node 2, against 0.8 from the other core devices, whose base currents are a loss in the other half's current and so close to linear in the current domain. Each group removed also raises the gain below f0, so a cancellation that takes out the compression at f0 moves the side below f0 towards the offpeak row's 15 %.
+
+
+1.28 The class-AB sinks' knee and the collector headroom at full scale
+----------------------------------------------------------------------
+
+The class-AB sinks cannot keep 0.3 V at the fast corner and 85 C (finding 42 of the review of the revised plan), so they are judged by their collector current: a sink's lowest VCE must stay at or above the VCE at which a unit npn13G2 at the sink's current density loses 0.5 % of its forward collector current (the current at the same VBE with VCE = 1 V). benches/sink_knee.sp characterises that knee on one unit, its VBE set for each current from its own sweep at VCE = 1 V, and ``signoff sim signoff/ifband.toml sink_knee --corner typ`` (then slow and fast, one corner a command, because the deck has no supply) read the table below (2026-12-24, the working tree of this section).
+
+==========  ======  ========  ========  ========  ========  ========
+Models      Temp    30 nA     100 nA    300 nA    1 uA      2 uA
+==========  ======  ========  ========  ========  ========  ========
+typ         -40 C   0.1520 V  0.1494 V  0.1484 V  0.1481 V  0.1480 V
+typ         27 C    0.1936 V  0.1889 V  0.1870 V  0.1861 V  0.1859 V
+typ         85 C    0.2307 V  0.2234 V  0.2201 V  0.2185 V  0.2182 V
+slow (wcs)  -40 C   0.1526 V  0.1498 V  0.1487 V  0.1483 V  0.1482 V
+slow (wcs)  27 C    0.1951 V  0.1897 V  0.1875 V  0.1865 V  0.1863 V
+slow (wcs)  85 C    0.2326 V  0.2246 V  0.2209 V  0.2191 V  0.2186 V
+fast (bcs)  -40 C   0.1515 V  0.1491 V  0.1482 V  0.1480 V  0.1480 V
+fast (bcs)  27 C    0.1928 V  0.1884 V  0.1866 V  0.1858 V  0.1857 V
+fast (bcs)  85 C    0.2294 V  0.2226 V  0.2196 V  0.2181 V  0.2178 V
+==========  ======  ========  ========  ========  ========  ========
+
+The knee follows temperature (about 7 Vt) and hardly the model corner, and it rises as the current falls. Most of the 0.5 % is the Early effect (VAF 189 V): at 85 C the current at 0.3 V is already 0.34 % below its value at 1 V. The thd bench now reads each sink's VCE and VBE over the tone, finds the knee at the corner's temperature and that moment's current a unit from a second, small ngspice run of 16 separate units on the corner's models, and prints sink_vce_min_v, sink_knee_v and their difference sink_vce_margin_v (and, over every moment of the tone, sink_least_margin_v); every other npn13G2 group is marked diode-connected or forward-active in one table, and vce_min_v is the lowest VCE of the forward-active ones. ``signoff sim signoff/ifband.toml thd --corner fast --at ipeak=4e-5`` on the design committed as 51ebdea read THD 0.735 %, the node-1 sinks down to 0.135 V and the node-2 sinks to 0.179 V against a knee of 0.219 V (margin -0.084 V), and below 0.3 V among the forward-active groups the servo's sense arrays (0.176 and 0.178 V, whose emitter resistors lift their emitters at the peaks), the output devices (0.251 V on ycL, 0.223 V on ycR, which IOUT's one VBE bounds) and the four sink cascodes (0.25 to 0.26 V); every other group kept 0.50 V or more. The attempts on the sinks' stack are in section 2.7; the figures are printed in CI and listed in signoff/pending.
+
+
+1.29 The model's current gains and the capacitance between the halves
+---------------------------------------------------------------------
+
+The model bench had read its current gains by forcing 35 nA and 0.5 uA into a unit's base, which runs the unit at beta times that current: beta 782 for a state unit at typ instead of 534 at its own 35 nA (finding 34). Each array's gain now comes from a diode-connected unit fed that array's own current a unit, its base current read through a 0 V source, with the currents from the bias run's If1 to If4: at typ 535 for the output devices and node-1 sinks (128 units at X1), 599 for the node-2 sinks (32 units at X2), 446 for the servo's sense arrays (at y/4), 700 and 657 for the node-1 and node-2 cross devices. In the node equations each node's loss is the sum of its arrays' terms, the sense arrays follow their emitter resistor's law, and each cross device takes its base current from its shift junction's current, which is returned on the other node; that last term alone raised the model's Q by about 3 % and was the largest that it had missed. A parameter for a cancelled share of the node-1 base currents is in the model and its self-checking bench, at zero.
+
+The core run drives each node pair in phase as well as in antiphase, so each pair has its own common-mode and differential capacitance, and it reads the differential loss and the coupling between the pairs that the model's own terms do not explain, at the model's own f0; those two measured terms enter the model as parameters. The difference of the common-mode and differential capacitance is -166 fF on node 2 and +8.5 fF on node 1, where the neutralising capacitors (+0.59 pF) take out the sinks' -0.52 pF: each sink's base-collector current flows into its held collector node and the cascode passes it on to the other half's node, so the sinks bridge the halves through their cascodes, which is why their base-collector capacitance still moved both sides in the shares of section 1.25. ``signoff sim signoff/ifband.toml model --corner typ`` (then slow and fast) read the figures below.
+
+======  ===========  ================  ========  =======  ============  ========  ==========================
+Corner  model f0     transistors' f0   f0 error  model Q  transistors'  Q error   Q of the model's own terms
+======  ===========  ================  ========  =======  ============  ========  ==========================
+typ     2.0107 MHz   2.0078 MHz        0.15 %    9.977    9.964         0.13 %    9.83 (-1.4 %)
+slow    1.7066 MHz   1.7037 MHz        0.17 %    9.968    9.950         0.18 %    9.82 (-1.3 %)
+fast    2.4048 MHz   2.4027 MHz        0.09 %    10.101   10.095        0.06 %    10.21 (+1.2 %)
+======  ===========  ================  ========  =======  ============  ========  ==========================
+
+The project row model_q holds the model's Q within 3 % of the transistors' at every corner. Its last column says how much the measured loss and coupling carry, so the row compares the core's block run with the whole filter as much as it tests the model's equations. The model still leaves out the cross devices' transconductances as the core reads them (0.4 and 0.1 % off, which is all of the remaining f0 error), beta's fall at the node-1 sinks' low VCE (503 at 0.25 V against 535 diode-connected, about 0.3 % of Q), the input devices' base currents (about 0.2 %) and the cascodes' alpha (below 0.1 % of f0). The planted core fault still fails model_f0 (6.5 % on a copy of the extracted netlist); a Q row would not catch it (0.8 %), because the measured loss takes up its change.
+
+
+1.30 Dynamic range from a tone at full scale
+--------------------------------------------
+
+The gain at f0 compresses at 20 uA, so the noise bench's signal is now the output of a 20 uA tone at 2.000 MHz (benches/sweep.py's tone_gain: 20 us of settling, 20 whole cycles), after the same production trim and at the row's condition, run before the .noise sweep; the small-signal figure at the same frequency is printed beside it as dr_small_signal_db. ``signoff sim signoff/ifband.toml noise --corner slow --at temp=-40`` and ``--at temp=85`` on the design committed as 51ebdea read dr_db 62.04 and 59.04 dB (63.16 and 60.95 dB from the small-signal gain): the tone's gain was 12.1 % below the .ac gain at -40 C and 19.7 % at 85 C. The binding row (56 dB) is met; the stretch row (62 dB) is met at -40 C by 0.04 dB and missed at 85 C. The transient adds about 2 minutes of CPU a run.
+
 2 Attempts at missed limits
 ===========================
 
@@ -528,3 +594,20 @@ Attempt 3: bootstrapped cascodes on the sinks of both nodes, drawn with the foll
 
 Attempt 4: attempt 3 with the neutralising capacitors of section 1.25. On attempt 3's extracted netlist with the capacitors added, 0.1, 0.15 and 0.2 pF read at slow +14.1 and -15.1 %, +12.1 and -14.5 %, +9.7 and -11.6 %, and 0.15 and 0.2 pF at typ +6.3 and -9.3 %, +4.9 and -8.7 %; 0.2 pF was drawn. On attempt 1 without the cascodes the capacitors alone had reached +9.8 and -5.8 % at typ with 0.35 pF, but THD at f0 rose to 1.03 % (1.01 % with 0.25 pF, 1.08 % with 0.5 pF), so they were not used alone. ``signoff run signoff/ifband.toml`` on the drawn design (2026-12-24, the working tree committed with this section) read offpeak_gain 8.79, 12.33 and 5.85 % at typ, slow and fast (typ +4.92 and -8.79 %, slow +9.28 and -12.33 %, fast +3.14 and -5.85 %), and THD 0.66, 0.59 and 0.70 % at 20 uA. The row is met at every corner; the aim of 10 % is missed at slow, on the side above f0, where the base currents' fall of section 1.24 remains. The clean-clone run of ``.ci/run`` on commit 6b441cd, which carries this design, read the same three figures and ended SIGNOFF PASS in both configurations, with both planted filter faults and the layout fault caught.
 
+
+2.7 The base currents and the sinks' stack
+------------------------------------------
+
+The aims are the compression of the gain at f0 at 20 uA within 5 %, q_trimmed within 12 % at every corner, the sinks above their knee and every other forward-active npn13G2 at 0.3 V or more over a 40 uA tone (sections 1.27 and 1.28). The attempts below are in the order made; each was simulated on scratch netlists (a copy of spice/ and of the extracted core given to the configuration with ``-D schematics=`` and ``-D extracted=``), none of which is kept.
+
+Attempt 1: the node-1 sinks' npn13G2 cascodes replaced by sg13_lv_nmos of 20 by 0.3 um (four fingers, about 7 fF of gate-drain capacitance across the halves) with the gate on the sink's own base node, the node-2 sinks as drawn. The MOS cascode fits below the node where two npn13G2 cannot: at fast, 85 C and 40 uA (``thd --corner fast --at ipeak=4e-5``) the node-1 sinks kept 0.238 V against their knee of 0.219 V (margin +0.019 V) and the cascode 0.156 V of VDS, THD 0.59 %, while the node-2 sinks on their npn13G2 cascodes read 0.180 V (margin -0.053 V). But the hold bench at slow read q_trimmed 11.45 % (Q 10.77 at -40 C to 8.86 at 85 C, trimmed to 9.70), the drift hardly smaller than as drawn, and offpeak at slow +17.0, -13.4 and -15.7 % at f0 - 5 %, f0 and f0 + 5 %, past the 15 % of offpeak_gain. A gate on the node moves the sink's collector by (n - 1) Vt ln X, and the sink's base-collector capacitance sees n Vt ln X instead of Vt ln X; the cascode passes both currents to the other half's node, so the bridge that the bootstrapped cascodes and neutralising capacitors had balanced grew again. The same netlist with the neutralising capacitors at 0.32 pF (14.6 um cap_cmim, for the larger bridge) read offpeak at slow +12.4, -12.9 and -14.0 %, within the row again but no better than as drawn, and the compression at f0 unchanged.
+
+Attempt 2: attempt 1 on the node-2 sinks too. Hold at slow read q_trimmed 13.26 % (Q 11.32 at -40 C to 9.20 at 85 C), and offpeak at slow +26.0, -13.4 and -18.3 %: worse on both sides. The MOS cascodes are not kept: they would need a neutralisation of the larger bridge, and with them no device of the sink stack has a base current that follows the state, which attempt 3 could otherwise have used.
+
+Attempt 3: a cancellation of the base currents that follows the state, outside the drawn core. On each node a replica npn13G2 array at the node's own current density (32 units on node 1; 16, then 4 and 8 on node 2) is cascoded by a helper array whose base current is taken from the source of an sg13_lv_pmos follower; the follower's drain current (its bias less the helper's base current) is mirrored by sg13_lv_nmos with gain k (3 or 4) against a PMOS source of k times the bias into the node, so that the node receives k times the helper's base current less the replica's own. The block was tried inside a copy of ifband_servo, biased from the servo's I_0/10 reference, with the hold and offpeak benches at slow on the configuration with ``-D schematics=``.
+
+- First try: a bias of 0.43 uA and plain 2 by 4 um mirrors left 0.30 uA of DC on each node 1 (18 % of the 1.7 uA standing current, from the mirror's input at 0.33 V against its output at the node's 0.70 V), and the whole filter's operating point at slow had not converged after 15 minutes, so the runs were stopped.
+- A bias of about 0.10 uA (four sg13_hv_pmos of 2 by 20 um in series) and self-cascoded mirrors (0.5 by 4 um under 8 by 0.5 um) brought the DC error to -3.7 to -9.1 nA a node at typ, slow and fast (the node held by a diode-connected array fed 4.5 uA; the intended current is +2 to +6 nA); mismatch was not simulated, and with 2 um2 devices it would be far larger.
+- With the follower's gate on the node (k = 4, then 3) the hold bench at slow read q_trimmed 17.54 % with QCODE run out at 15, then 10.98 % (Q 11.09 at -40 C to 9.17 at 85 C), and the offpeak bench ran past its 30 minutes: the first tone of the k = 4 block read +77.9 % at f0 - 5 %. With the follower's gate on a fixed reference and 4, then 2 helper units, the hold bench read 11.04 % (Q 11.10 to 9.37) and 8.96 % (Q 10.72 to 9.11, against 11.44 to 9.40 as drawn); the offpeak bench was not run on these.
+
+The cause is the frequency: at about 35 nA a unit f0 lies far above the units' f_beta (about 50 kHz), so the helper's base current at 2 MHz is mostly the charging of its junctions, not Ic/beta, and the mirror carries it k times, late, into the node as a negative conductance. An ac deck of the block alone at slow read its real admittance at node 1 as -0.18 to -0.36 uS at 1 kHz (a fifth to a third of the node's own base loss, +0.83 to +1.22 uS, following beta as intended) but -8.9 to -7.9 uS at 2 MHz with the follower on the node, and -0.10 to +0.20 uS with the fixed gate and 2 helper units, where the replica keeps little VCE at full swing. The helper's count and speed only move the zero crossing, so this block is not kept either: a cancellation taken from a base current must keep that device's junction charging out of the current it passes on, and these runs found no way to. The generator and decks of these runs were scratch files and are not kept.

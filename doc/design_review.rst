@@ -119,3 +119,44 @@ The table below carries the findings of the review of the drawn core, with the r
 33   thd is missed at the ss_bcs crossing             medium    with finding 29                                  make crossings                             fixed with finding 29: 0.69 % at ss_bcs, and
                                                                                                                                                             every crossing's rows met (design notes 2.5)
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
+
+6 Findings of the review of the built filter
+============================================
+
+The table below carries the findings of the review of the built filter and of the review of the plan for their repair, with the runs that cover them so far. Where a later piece of work carries the fix, the status says so.
+
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+#    Failing case                                     Severity  Fix                                              Test or run                                Status
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+34   the model's current gain is read at about 780    high      each array's beta from a diode-connected unit    model bench, project row model_q (model Q  fixed: model_q 0.13, 0.18 and 0.06 % at typ,
+     times the state devices' current, and its Q                at its own current; base currents of each        within 3 % of the transistors')            slow and fast, model_f0 0.15, 0.17 and 0.09 %
+     agrees only by two errors cancelling                       array, the cross devices' base current through                                              (design notes 1.29); model records rerun
+                                                                its shift, and the core run's measured bridge
+                                                                and loss in the equations
+35   a class-AB sink and its bootstrapped cascode     high      a sink stack that fits one VBE, judged by the    thd at 40 uA prints the sinks' and the     open: at fast and 40 uA the sinks read 0.135
+     share one VBE                                              sinks' collector current (finding 42)            forward groups' lowest VCE apart;          and 0.179 V against a knee of 0.219 V; MOS
+                                                                                                                 benches/sink_knee.sp                       cascodes met the knee on node 1 but broke
+                                                                                                                                                            offpeak_gain (design notes 1.28, 2.7); in
+                                                                                                                                                            signoff/pending
+36   Q drifts with temperature through the base       high      cancel a share of the base currents that         make shares SHARES=base; hold; make hold-  open: the shares are measured (design notes
+     currents                                                   follows the state and beta (finding 41)          mc                                         1.27); attempts in design notes 2.7; q_trimmed
+                                                                                                                                                            14.46 % at slow, in signoff/pending
+37   the gain at f0 compresses with level and         medium    the same cancellation; dynamic range from a      offpeak bench's tone at f0                 dynamic range from the tone: 59.04 dB at slow
+     dynamic_range reads high                                   tone at full scale                               (centre_change_pct); noise                 and 85 C (design notes 1.30); compression
+                                                                                                                                                            -12.1 % at slow, printed, in signoff/pending
+38   THD on mismatch samples cannot be mended by      high      a balance trim of the halves                     make thd-mc; a row on THD over samples     open, with the balance trim (later work)
+     unit counts
+39   two datasheet figures come from no run; the      low       the area from signoff's figure; the ports bench  make datasheet                             fixed: area from the core's run; ports bench
+     followers carry no junction areas                          rerun; junction areas on the followers                                                      rerun on 51ebdea; areas in the schematic
+40   the passband gain spreads about 11 % sigma over  medium    a gain trim                                      a row on the trimmed gain's spread         open, with the gain trim (later work)
+     trimmed dies
+41   cancelling all of the base currents overshoots   high      a cancelled share chosen with the neutralising   the three tones of the offpeak bench and   open: the shares at slow (design notes 1.27)
+                                                                capacitors                                       the hold bench at typ, slow and fast       bound the share; attempts in design notes 2.7
+42   the sinks cannot have 0.3 V at fast and 85 C     high      sinks judged against the unit's knee; 0.3 V for  benches/sink_knee.sp; thd figures          knee characterised (design notes 1.28); the
+                                                                every other forward-active npn13G2               sink_vce_margin_v and vce_min_v            rows wait for the fix of finding 35
+43   a balance trim of +-8 % covers under 1 sigma     high      about 4 bits over +-45 % a loop, split between   make thd-mc                                open, with the balance trim (later work)
+                                                                a loop's L and R sources with their sinks
+44   the CPU budget breaks with the balance step      high      trim rows without the balance step; five seeds   the CI log's CPU table                     open, with the balance trim (later work)
+                                                                for THD over samples; longest benches first
+45   wake-up within 20 us fails on the servo alone    medium    the servo's integrator keeps its charge          a wake-up row on two mismatch samples      open, with power-down (later work)
+===  ===============================================  ========  ===============================================  =========================================  ==============================================

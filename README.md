@@ -15,13 +15,13 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 %; on the schematic core the output resistance read 0.34 MΩ at typ (0.14 to 0.82 MΩ) and the levels and input resistances were the same to 0.01 kΩ.
+The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core of commit 51ebdea, run on 2026-12-24.
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IIN | current in | signal input at one VBE (0.631 V at typ, 0.729 V at slow, 0.541 V at fast), 3.10 kΩ at typ (2.83 to 3.35 kΩ over the corners); no DC may be drawn from it |
-| IOUT | current out | y_L − y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.28 MΩ at typ (0.14 to 0.62 MΩ) against 2.6 to 4.1 kΩ of that input |
+| IIN | current in | signal input at one VBE (0.631 V at typ, 0.730 V at slow, 0.542 V at fast), 3.05 kΩ at typ (2.78 to 3.29 kΩ over the corners); no DC may be drawn from it |
+| IOUT | current out | y_L − y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.36 MΩ at typ (0.26 to 0.66 MΩ) against 2.6 to 4.1 kΩ of that input |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
@@ -58,7 +58,7 @@ From `make test` on commit 6b441cd (filter run of 2026-12-24 01:22 UTC):
 
 <!-- end of results table -->
 
-The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn with 6 units where its cross device's ratio needs 8 (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 7 % (2.0078 to 2.1505 MHz at typ in the fault's model run of the `make test` named above) while the model, which takes every loop's ratio as drawn, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At full scale the response must stay the small-signal one off its centre too: the project row offpeak_gain (benches/offpeak.py) trims the die as in production, then sends tones of 20 uA at f0 - 5 % and f0 + 5 % and allows each gain at most 15 % from the small-signal gain at the same frequency at every corner. Before the core's bootstrapped sink cascodes, node-2 sinks of 32 units, neutralising capacitors and re-drawn capacitor array (design notes 1.24, 1.25 and 2.6) the peak moved down and sharpened with the signal, +65 % at f0 - 5 % at 20 uA; now the largest change at typ is 8.8 %, above f0, and `make sweep` plots the whole response (the datasheet's plot). At f0 itself the gain at 20 uA is 9 % below the small-signal gain, and 20 % at 40 uA, a compression that no row judges (design notes 1.25). At the crossings beyond the lock's corners (`make crossings`) every row is met, THD at ss_bcs included (0.69 %, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 7 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) two of 10 dies hold Q within 17.12 and 16.33 % against 15 % (design notes 1.25); both cases are listed in signoff/pending with their figures.
+The core's configuration takes its kind, kit and corners from the locked signoff/ifband_core.limits.toml, and its row sum_phi is the project's own, in signoff/ifband_core.toml. Its planted fault, a patch to the layout script that wires one L unit's base to the R node, is caught by LVS. The filter's configuration carries two planted faults: the PTAT without its start-up device, caught by the startup row, and the node-1 shift junction of the left half drawn with 6 units where its cross device's ratio needs 8 (netlist and layout alike, so LVS still matches), caught by model_f0 alone, because the transistors' f0 rises by about 7 % (2.0078 to 2.1505 MHz at typ in the fault's model run of the `make test` named above) while the model, which takes every loop's ratio as drawn, does not move. The output offset is held by a DC servo below the passband (design notes 1.16). Its loop is judged by the project's own row servo_pm in signoff/ifband.toml: the phase margin of benches/servo.sp, at least 60 deg at every corner on the extracted core. At full scale the response must stay the small-signal one off its centre too: the project row offpeak_gain (benches/offpeak.py) trims the die as in production, then sends tones of 20 uA at f0 - 5 % and f0 + 5 % and allows each gain at most 15 % from the small-signal gain at the same frequency at every corner. Before the core's bootstrapped sink cascodes, node-2 sinks of 32 units, neutralising capacitors and re-drawn capacitor array (design notes 1.24, 1.25 and 2.6) the peak moved down and sharpened with the signal, +65 % at f0 - 5 % at 20 uA; now the largest change at typ is 8.8 %, above f0, and `make sweep` plots the whole response (the datasheet's plot). At f0 itself the gain at 20 uA is 9 % below the small-signal gain, and 20 % at 40 uA (design notes 1.25); the offpeak bench's third tone, at f0, prints it in CI as centre_change_pct (12.1 % at slow), and no row judges it yet. The base currents of the devices on the capacitor nodes carry that compression and the whole drift of Q with temperature (design notes 1.27), and the noise bench takes the dynamic range from the output of the 20 uA tone, not from the small-signal gain (design notes 1.30). The model's Q is held within 3 % of the transistors' by the project row model_q (design notes 1.29). The thd bench prints the class-AB sinks' lowest VCE against the knee of a unit npn13G2 at their current (benches/sink_knee.sp) and the lowest VCE of every other forward-active npn13G2; at fast and 40 uA both are short (design notes 1.28) and stand in signoff/pending. At the crossings beyond the lock's corners (`make crossings`) every row is met, THD at ss_bcs included (0.69 %, design notes 2.5). On mismatch samples at typical (`make thd-mc`) 7 of 10 dies miss 1 % THD at 20 uA through H2, and at slow (`make hold-mc`) two of 10 dies hold Q within 17.12 and 16.33 % against 15 % (design notes 1.25); both cases are listed in signoff/pending with their figures.
 
 ## 4 Layout
 
@@ -88,7 +88,7 @@ The long runs below stay outside CI. Each simulates the extracted core and remak
 | `make thd-mc` | the thd bench (20 and 40 uA, production trim) on 10 mismatch samples at typical (`SAMPLES`, seed 1), with each figure's spread |
 | `make hold-mc` | the hold bench on the nominal die and 10 mismatch samples at typical and at slow (seed 1), with each sample's worst f0 and Q error and their spread at each corner |
 | `make crossings` | the startup, tone and thd benches at four corners beyond the lock's three (benches/crossings.toml): fast process at 85 C and 3.0 V (fast_3v0), slow process at −40 C and 3.6 V (slow_3v6), and the resistor, capacitor and HBT corners against the opposite MOS corner at that corner's own supply and temperature (ff_wcs, ss_bcs); thd runs at 20 uA alone, and `BENCHES=thd CROSSINGS=ss_bcs` gives one run |
-| `make shares` | one offpeak run at typical, then the same measure with each source of the change at full scale taken out in turn (a group of npn13G2 devices with its junction capacitances or base currents removed, the wiring between the halves, the neutralising capacitors; benches/shares.py), a table of the change at f0 - 5 % and f0 + 5 % for each |
+| `make shares` | one offpeak run at typical (`SHARES_CORNER` for another corner), then the same measure with each source of the change at full scale taken out in turn (a group of npn13G2 devices with its junction capacitances or base currents removed, the wiring between the halves, the neutralising capacitors; benches/shares.py), a table of the change at f0 - 5 %, f0 and f0 + 5 % for each; `SHARES=base` takes the base currents apart by group and adds Q at -40 and 85 C after the 27 C trim |
 | `make sweep` | the whole filter's gain against frequency (1.80 to 2.20 MHz in 50 kHz steps, `SWEEP_TONES`) at 1, 10, 20 and 40 uA at typical, each tone after the production trim, beside the small-signal gain at the same tone and codes; the table is written to doc/records/sweep_typ.csv with its command, and the datasheet plots it |
 | `make model-records` | `make model`, then the model at typical three times, each writing a record to doc/records/ with the command that made it: THD against the input amplitude from 5 to 60 uA at 2.000 MHz after the model's own trim (model_thd.csv), the harmonics of a 20 uA tone (model_spectrum.csv), and the production trim on 200 mismatch draws of the model (model_trim.csv, `MODEL_SAMPLES=N` for another count); design notes 1.21 gives their figures |
 
