@@ -323,6 +323,8 @@ The planted core fault (tests/faults/core_shift_junction_short.patch) draws the 
 - The spectrum of a 20 uA tone (model_spectrum.csv): odd harmonics only, H3 at -65.4 dBc and H5 at -87.6 dBc.
 - The trim over 200 mismatch draws (model_trim.csv, seeds 1 to 200). Each term of a translinear loop carries its Is ratio, with 10 % sigma a kit instance averaged over the units of the loop, the PTAT moves every current together by 1.8 %, and each node keeps a return-pair residual of 0.6 % of If1. Every draw trimmed: F0CODE 14 to 34 (mean 25.8, sigma 3.3) and QCODE 4 to 11 (mean 7.4, sigma 1.2), with f0 within -0.57 and +0.59 % of 2 MHz and Q within -2.97 and +2.93 % of 10. On the old laws (``--jobs 7``, 15 minutes) the draws trimmed to F0CODE 23 to 46 and QCODE 2 to 10, with f0 within 0.52 % and Q within 2.4 %; the transistors' untrimmed Q spread wider then (QCODE down to 1 on the 20 typical samples, finding 27), because their return pairs' residuals were larger than the model's draw, which section 1.22 has since reduced.
 
+The records were rerun with the model of section 1.29 (``make model-records`` on 2026-12-24 after commit da47e98, about an hour beside other runs on 8 cores; its model bench passed the self-checking bench with Q -0.003 % and gain -0.012 % from the prediction): after the model's trim to F0CODE 26 and QCODE 7 (f0 2.0107 MHz, Q 9.977) the gain at 2.000 MHz falls from 1.73 at 5 uA to 1.48 at 20 uA and 1.13 at 60 uA, and THD rises from 0.045 % to 0.19 % and 0.41 %, all H3 (H3 at -54.3 dBc for a 20 uA tone); the 200 draws all trimmed, to F0CODE 12 to 36 (mean 25.6, sigma 4.1) and QCODE 3 to 11 (mean 6.7, sigma 1.3), with f0 within -0.59 and +0.62 % and Q within -3.2 and +3.0 %. The figures above the list are of the model before section 1.29, whose base currents were about a third smaller.
+
 Failure. The first trim record ended 87 of 200 draws outside 1 % in f0 or 5 % in Q, with Q up to 63 and a second peak near 1 MHz on some codes. A draw starts from the nominal rest voltages, away from its own DC point, and its output drifted by 10 to 30 nA over the 30 us record, more than the ringing of the pulse (about 5 nA), so the DFT read the drift. Fix: the model's pulse response subtracts the same run without the pulse (benches/model_sim.py), which leaves the small-signal response around the drift; on the nominal die the two agree to the last digit (model_f0 0.263 % before and after). The model has no output servo, so a draw keeps its output offset (0.41 uA on seed 35); a log-domain core is linear in its currents, so the offset does not move f0 or Q beyond the base currents' share.
 
 
