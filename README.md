@@ -33,7 +33,7 @@ The table below is the datasheet's (doc/datasheet.md, section 3), written by `ma
 
 <!-- results table: written by doc/datasheet.py -->
 
-From `make test` on commit 6b441cd (filter run of 2026-12-24 01:22 UTC):
+From `make test` on commit 2dddaf0 (filter run of 2026-12-24 07:21 UTC):
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
@@ -43,17 +43,18 @@ From `make test` on commit 6b441cd (filter run of 2026-12-24 01:22 UTC):
 | trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
 | offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
 | thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 60.944 | slow temp=85 | 4.944 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 59.043 | slow temp=85 | 3.043 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
 | power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 60.944 | slow temp=85 | -1.056 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| dynamic_range_62 | at least 62 dB | 59.043 | slow temp=85 | -2.957 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
 | thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
 | function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
 | function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.34781 | slow | 0.6522 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_f0 | at most 1 % | 0.16835 | slow | 0.8317 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_q | at most 3 % | 0.17792 | slow | 2.822 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 <!-- end of results table -->

@@ -3,7 +3,7 @@
 
 nickel-ifband is a hard macro in IHP SG13G2: the channel filter of a low-IF receiver. It is a current-mode, second-order, class-AB log-domain bandpass at 2.000 MHz with a Q of 10, built from npn13G2 arrays on grounded 10 pF cap_cmim capacitors. A PTAT reference sets every core current through two trim DACs, and each die is trimmed by a 6-bit f0 code and a 4-bit Q code.
 
-Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit 6b441cd: `signoff run signoff/ifband.toml` ended PASS (2026-12-24 01:22 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-24 01:12 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
+Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit 2dddaf0: `signoff run signoff/ifband.toml` ended PASS (2026-12-24 07:21 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-24 06:20 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
 
 ## 1 Block diagram
 
@@ -20,13 +20,13 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core, run on 2026-12-23 after commit 8791bb0, before the DAC laws of design notes 1.22 raised the currents at the nominal codes by 12.5 % and before the core of design notes 1.25; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core of commit 51ebdea, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IIN | current in | one VBE (0.631 V at typ, 0.729 V at slow, 0.541 V at fast), 3.10 kOhm at typ (2.83 to 3.35 kOhm); no DC may be drawn from it |
-| IOUT | current out | y_L - y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.28 MOhm at typ (0.14 to 0.62 MOhm) |
+| IIN | current in | one VBE (0.631 V at typ, 0.730 V at slow, 0.542 V at fast), 3.05 kOhm at typ (2.78 to 3.29 kOhm); no DC may be drawn from it |
+| IOUT | current out | y_L - y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.36 MOhm at typ (0.26 to 0.66 MOhm) |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
@@ -42,17 +42,18 @@ Each row of the specification and the project's own rows (servo_pm and offpeak_g
 | trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
 | offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
 | thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 60.944 | slow temp=85 | 4.944 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 59.043 | slow temp=85 | 3.043 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
 | power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 60.944 | slow temp=85 | -1.056 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| dynamic_range_62 | at least 62 dB | 59.043 | slow temp=85 | -2.957 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
 | thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
 | function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
 | function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.34781 | slow | 0.6522 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_f0 | at most 1 % | 0.16835 | slow | 0.8317 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_q | at most 3 % | 0.17792 | slow | 2.822 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 ## 4 Trim
@@ -84,11 +85,11 @@ At full scale the response is not the small-signal one. The gain against the ton
 
 ![large-signal sweep](datasheet_sweep.png)
 
-THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 25 and QCODE 7 (f0 1.9912 MHz, Q 9.937); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.66 % at 20 uA, 0.70 % at 40 uA). The model carries the state equations alone, so its distortion is the lag's H3; the transistors' distortion comes from terms that it leaves out, the capacitance between the halves and the output path among them (design notes 1.15 and 1.17).
+THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 26 and QCODE 7 (f0 2.0107 MHz, Q 9.977); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.66 % at 20 uA, 0.70 % at 40 uA). The model's distortion is the lag's H3 and the base currents' loss in the square of the state; the transistors' distortion also comes from terms that it leaves out, the output path and the capacitance between the halves at full swing among them (design notes 1.15, 1.17 and 1.29).
 
 ![THD](datasheet_thd.png)
 
-The model's output spectrum of a 20 uA tone (generated by benches/model_records.py: python3 -m benches.model_records spectrum --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, F0CODE 25 and QCODE 7; 20 uA tone at 2.000 MHz, 10 cycles after 20 us; THD 0.051 %) holds only odd harmonics, H3 at -65.8 dBc.
+The model's output spectrum of a 20 uA tone (generated by benches/model_records.py: python3 -m benches.model_records spectrum --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, F0CODE 26 and QCODE 7; 20 uA tone at 2.000 MHz, 10 cycles after 20 us; THD 0.193 %) holds only odd harmonics, H3 at -54.3 dBc.
 
 Trim codes and residuals: the transistors' 20 samples at typical from the run named above, beside the model's mismatch draws (generated by benches/model_records.py: python3 -m benches.model_records trim --parameters build/model/spec/model/typ/model_parameters.txt --samples 200; model at typical, 200 mismatch draws (seeds 1 to 200), each trimmed by the production search; sigmas {'k1': 0.0791, 'k3': 0.0791, 'k2': 0.106, 'k4': 0.122, 'ky': 0.0125, 'ptat': 0.018, 'residual': 0.006}; 0 draws failed; 200 of 200 draws trimmed).
 
@@ -100,18 +101,18 @@ Start-up of I_P with a 10 us supply ramp at each corner, from the startup bench 
 
 ## 6 Layout
 
-The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.165 mm2.
+The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.2006 mm2 (signoff's figure ifband_core.area_um2 in the `signoff run signoff/ifband_core.toml` of 2026-12-24 06:20 UTC).
 
 ![ifband_core layout](ifband_core_layout.png)
 
 ## 7 Model
 
-model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of the arrays. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 7, C1, C2 and the lags from an .ac of ifband_core with its node loads, Vt and the current gains from a unit npn13G2. The model bench compares its f0 with the whole filter's .ac at the same codes, as listed below.
+model/ifband.sv integrates the left and right state equations of the core in real numbers with a fixed 1 ns step (Heun's method), with each shifted base's lag as a first-order term, and the base currents of every array on a capacitor node and of the cross devices. Its parameters come from block runs at each corner: If1 to If4 and Iq from ifband_ptat and both DACs at codes 26 and 7, Vt from a unit npn13G2 at two currents, and each array's current gain from a diode-connected unit fed that array's own current a unit. An .ac of ifband_core with its node loads, each node pair driven in phase and in antiphase, gives C1, C2, the lags, the capacitance between the halves (the sinks' base-collector capacitance passed on by their cascodes, the neutralising capacitors and the wiring) and the differential loss and coupling that the model's own terms do not explain. The model bench compares its f0 and Q with the whole filter's .ac at the same codes (rows model_f0 and model_q), as listed below.
 
-| Corner | model f0 (MHz) | transistors' f0 (MHz) | error (%) | model Q | transistors' Q | C1 (pF) | C2 (pF) | sum of lags (rad) |
+| Corner | model f0 (MHz) | transistors' f0 (MHz) | f0 error (%) | model Q | transistors' Q | Q error (%) | C1 (pF) | C2 (pF) | sum of lags (rad) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2.0141 | 2.0078 | 0.31 | 9.94 | 9.96 | 13.89 | 10.94 | 0.0106 |
-| slow | 1.7096 | 1.7037 | 0.35 | 10.03 | 9.95 | 15.11 | 11.96 | 0.0124 |
-| fast | 2.4074 | 2.4027 | 0.20 | 10.26 | 10.10 | 12.69 | 9.93 | 0.0090 |
+| typ | 2.0107 | 2.0078 | 0.15 | 9.98 | 9.96 | 0.13 | 13.89 | 10.94 | 0.0106 |
+| slow | 1.7066 | 1.7037 | 0.17 | 9.97 | 9.95 | 0.18 | 15.12 | 11.96 | 0.0124 |
+| fast | 2.4048 | 2.4027 | 0.09 | 10.10 | 10.10 | 0.06 | 12.69 | 9.93 | 0.0090 |
 
 `make model` runs the model bench at typical and then the model's self-checking bench (model/ifband_tb.sv), which holds the f0 and Q of a step's ringing and the gain of a tone at f0 against the linearised equations of the same parameters.
