@@ -146,6 +146,8 @@ The clean-clone run of ``.ci/run`` on commit b695a39 (2026-12-23, 8 cores, nothi
 
 The offpeak bench of section 2.6 adds 228 to 267 CPU-s a corner (``signoff run signoff/ifband.toml`` on the working tree committed with that section). The clean-clone run of ``.ci/run`` on commit 6b441cd (2026-12-24, 8 cores, nothing else running) took 684 s and 63.9 CPU-minutes in the benches of both configurations, the offpeak bench 207 to 244 CPU-s a corner. The core, output and ports decks are design benches that no row uses, and signoff does not run them; the servo deck runs for the project row servo_pm. A .nodeset start of the fast corner's operating point was tried in section 1.7 and was slower than gmin stepping, so it is not used.
 
+The clean-clone run of ``.ci/run`` on commit d449adb (2026-12-24, 8 cores, nothing else running) ended SIGNOFF PASS in both configurations with every fault caught, but took 2467 s and 233.7 CPU-minutes, past the 40 minutes and 200 CPU-minutes that the CI budget allows. Benches that did not change read about 2.4 times their CPU time of the run on commit 6b441cd on the same kind of machine (hold 390 to 441 s against 165 to 178 s, the trim samples 97 to 163 s against 60 to 80 s, the offset samples about 35 s against 9 to 14 s), so the machine at hand is slower for the same work. The benches added in this change cost, on that run, about 17 CPU-minutes for the offpeak bench's tone at f0 (775 to 950 s a corner), about 7 for the noise bench's tone (426 and 474 s a run) and under 2 for the thd bench's knee runs; the model bench's second core run did not show. On 2 cores the run would take about 117 minutes of benches, against CI's 120, so time must be bought back before the next change adds any; this is listed in signoff/pending.
+
 1.13 Start-up from zero
 -----------------------
 
