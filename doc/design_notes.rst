@@ -539,6 +539,8 @@ fast    2.4048 MHz   2.4027 MHz        0.09 %    10.101   10.095        0.06 %  
 The project row model_q holds the model's Q within 3 % of the transistors' at every corner. Its last column says how much the measured loss and coupling carry, so the row compares the core's block run with the whole filter as much as it tests the model's equations. The model still leaves out the cross devices' transconductances as the core reads them (0.4 and 0.1 % off, which is all of the remaining f0 error), beta's fall at the node-1 sinks' low VCE (503 at 0.25 V against 535 diode-connected, about 0.3 % of Q), the input devices' base currents (about 0.2 %) and the cascodes' alpha (below 0.1 % of f0). The planted core fault still fails model_f0 (6.5 % on a copy of the extracted netlist); a Q row would not catch it (0.8 %), because the measured loss takes up its change.
 
 
+Failure met on the way. The sense arrays' law was first written twice, in the model and in its self-checking bench; moved to model/ifband_sense.svh, which both include, it stopped ``make model`` with a syntax error, because Icarus does not search the including file's folder. The Makefile and benches/model_sim.py now give ``-I model``. A ``make model-records`` that was running at that moment compiled the half-edited model and stopped; it was run again whole (section 1.21).
+
 1.30 Dynamic range from a tone at full scale
 --------------------------------------------
 
