@@ -168,6 +168,8 @@ def terms_only(p):
 # npn13G2 units at the corner: one VBE at a unit's share of a 128-unit
 # state array for the capacitor nodes, a second VBE on top for the
 # shifted bases.
+# VCNH feeds only cascode gates, so the foot of its stack (VST, the
+# servo's state followers in the macro) is left on the PTAT's own diodes.
 BIAS_DECK = """\
 model bias: ifband_ptat and both DACs at codes {f0_code} and {q_code}
 .include {header}
@@ -204,7 +206,7 @@ ENODE   node     0        lvn      0        1
 ESHIFT  shift    0        lvs      0        1
 
 * blocks
-XPTAT   vdd 0 ip vcnh vcnl ifband_ptat
+XPTAT   vdd 0 ip vcnh vcnl vst ifband_ptat
 XDACF   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
 +       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv vb1l vb1r vb2l vb2r ifband_dac_f0
 XDACQ   vdd 0 iqref q3 q2 q1 q0 n2l_q n2r_q si4l si4r ur_q ul_q ifband_dac_q
@@ -301,12 +303,12 @@ VYL     yl       0        {{vdd - 1.5}}
 VYR     yr       0        {vnode_v}
 VIQ     iq       0        {vshift_v}
 
-XPTAT   vdd 0 ip vcnh vcnl ifband_ptat
+XPTAT   vdd 0 ip vcnh vcnl vst ifband_ptat
 XDACF   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
 +       sh1l sh1r sh2l sh2r n2l n2r n1r n1l si2l si2r ul ur iq iqref isv vb1l vb1r vb2l vb2r ifband_dac_f0
 XDACQ   vdd 0 iqref q3 q2 q1 q0 n2l n2r si4l si4r ur ul ifband_dac_q
 XC      vdd 0 vcnh vcnl ul ur yl yr sh1l sh1r sh2l sh2r si2l si2r si4l si4r n1l n1r n2l n2r vb1l vb1r vb2l vb2r ifband_core
-XSV     vdd 0 vcnl isv n1l n1r n2l n2r ifband_servo
+XSV     vdd 0 vcnl vst isv n1l n1r n2l n2r ifband_servo
 
 * input nodes at rest
 IUL     vdd      ul       {iq}

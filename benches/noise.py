@@ -11,7 +11,7 @@ from trim.measure import MeasureError, check_sweep, read_table
 from trim.runner import SessionError, trim
 
 from .filter import F0_TARGET, TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
-from .sweep import tone_gain
+from .sweep import gain_at, tone_gain
 
 PEAK              = 20e-6
 BAND              = 200e3
@@ -110,11 +110,6 @@ def read_spectrum(path):
 # ---------------------------------------------------------------
 # ngspice analyses
 # ---------------------------------------------------------------
-
-def gain_at(session, frequency):
-    session.run(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
-    return session.value("mag(i(vout))")
-
 
 def newest_plot(listing, kind):
     """Name of the newest plot of this kind in a `setplot` listing."""

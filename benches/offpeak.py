@@ -3,14 +3,14 @@
 # ---------------------------------------------------------------
 """The whole filter, trimmed as in production test (27 C, 3.3 V) and
 moved to the corner's condition, takes a tone of 20 uA (SIGNOFF_IPEAK
-if set) at f0 - 5 %, at f0 and at f0 + 5 %, three transients in one
-session. Each gain is set against the small-signal gain at the same
-frequency, codes and condition, from one .ac sweep of the same session.
-The bench prints the change at each tone, the larger of the two off f0
-in % as offpeak_change_pct, and the change at f0 as centre_change_pct.
-A peak that moves or sharpens with the signal shows off f0, and a
-damping that grows with the swing (the compression of the gain at f0)
-shows at f0.
+if set) at f0 - 5 % and at f0 + 5 %, two transients in one session.
+Each gain is set against the small-signal gain at the same frequency,
+codes and condition, from one .ac sweep of the same session. The bench
+prints the change at each tone and the larger of the two in % as
+offpeak_change_pct: a peak that moves or sharpens with the signal shows
+there. The change at f0 itself (the compression of the gain that a
+damping growing with the swing gives) is printed by the thd bench, whose
+tone is at f0, as centre_change_pct; make shares takes all three tones.
 
 The trim's own sweeps are taken at 27 C and 3.3 V, so at the slow and
 fast corners they would add the drift of f0 with temperature and supply
@@ -31,13 +31,14 @@ TONES = {"low": 0.95 * F0_TARGET, "centre": F0_TARGET, "high": 1.05 * F0_TARGET}
 OFF_F0 = ("low", "high")
 
 
-def gains(session, peak, name="offpeak"):
-    """Large- and small-signal gain at each tone, at the session's codes and
-    condition; the files written take the name, so that several dies can
-    share a folder."""
+def gains(session, peak, name="offpeak", sides=tuple(TONES)):
+    """Large- and small-signal gain at each tone of sides, at the session's
+    codes and condition; the files written take the name, so that several
+    dies can share a folder."""
     freqs, mags = small_signal(session, 0.9 * F0_TARGET, 1.1 * F0_TARGET, f"{name}_small_signal")
-    return {side: (tone_gain(session, peak, tone, f"{name}_{side}"), float(np.interp(tone, freqs, mags)))
-            for side, tone in TONES.items()}
+    return {side: (tone_gain(session, peak, TONES[side], f"{name}_{side}"),
+                   float(np.interp(TONES[side], freqs, mags)))
+            for side in sides}
 
 
 def main():
@@ -49,7 +50,7 @@ def main():
     with session:
         result = trim(die)
         die.condition(corner.vdd, corner.temp)
-        measured = gains(session, peak)
+        measured = gains(session, peak, sides=OFF_F0)
 
     print_trim(result)
     changes = {}
@@ -60,7 +61,6 @@ def main():
         figure(f"small_signal_gain_{side}", small)
         figure(f"change_{side}_pct", changes[side])
     figure("offpeak_change_pct", max(abs(changes[side]) for side in OFF_F0))
-    figure("centre_change_pct", abs(changes["centre"]))
     print_cpu()
 
 

@@ -9,8 +9,11 @@ output bench: splitter, core and output mirror with bench bias currents
 * supplies and cascode gates
 * The cascode gates come from ifband_ptat, because the output cascodes'
 * margin rests on the VCNL generator. Its I_P goes into a fixed voltage.
+* The servo, whose followers of the state nodes are the foot of VCNH's
+* stack in the macro, is not in this bench: VCNH stands on the PTAT's
+* own two diodes, a VBE above its level in the macro.
 VDD    vdd    0      {vdd}
-XPTAT  vdd 0 ip vcnh vcnl ifband_ptat
+XPTAT  vdd 0 ip vcnh vcnl vst ifband_ptat
 VIP    ip     0      0.8
 
 * signal

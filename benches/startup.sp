@@ -10,13 +10,19 @@ VRAMP  supply   0        PWL(0 0 {tramp} {vdd})
 RSUP   supply   vdd      1
 
 * reference and its load
-XPTAT  vdd 0 ip_out vcnh vcnl ifband_ptat
+XPTAT  vdd 0 ip_out vcnh vcnl vst ifband_ptat
 VIP    ip_out   ip       0
 XDAC   vdd 0 ip f0c5 f0c4 f0c3 f0c2 f0c1 f0c0 vcnh
 +      source source source source sink sink sink sink
-+      source source sink sink source source sink
++      source source sink sink source source isv
 +      source source source source
 +      ifband_dac_f0
+
+* foot of VCNH's stack
+* In the macro VCNH stands on the servo's followers of the four state
+* nodes (VST). The state nodes are still at 0 V while the reference
+* starts, which puts VCNH lowest, so the servo's state inputs are on VSS.
+XSERVO vdd 0 vcnl vst isv 0 0 0 0 ifband_servo
 
 * nominal code 26
 RC5    f0c5     0        1k

@@ -30,6 +30,12 @@ def small_signal(session, low, high, name="small_signal"):
     return read_magnitudes(path)
 
 
+def gain_at(session, frequency):
+    """Small-signal gain at one frequency, at the session's codes and condition."""
+    session.run(f"ac lin 1 {frequency:.9g} {frequency:.9g}")
+    return session.value("mag(i(vout))")
+
+
 def tone_gain(session, peak, tone, name):
     """Gain of one tone into iin over CYCLES whole cycles from SETTLE: the
     deck's source IIN takes the tone's amplitude and frequency first."""

@@ -12,6 +12,7 @@ from trim.runner import Session, trim
 
 from .filter import TRIM_TEMP, TRIM_VDD, Corner, figure, open_die, print_cpu, print_trim
 from .spectrum import harmonics, read_wave, thd, window
+from .sweep import gain_at
 
 TONE = 2.0e6
 SETTLE = 20e-6
@@ -65,7 +66,7 @@ GROUPS = {
     "splitter u_R diode":               (DIODE,   "xdut.ur",                   "xdut.ur",                ""),
     "PTAT unit array":                  (DIODE,   "xdut.xptat.base",           "xdut.xptat.base",        ""),
     "PTAT wide array":                  (FORWARD, "xdut.xptat.wide_collector", "xdut.xptat.base",        "xdut.xptat.wide_emitter"),
-    "PTAT VCNH stack top":              (DIODE,   "xdut.xptat.high_stack",     "xdut.xptat.high_stack",  "xdut.xptat.high_middle"),
+    "PTAT VCNH stack top":              (DIODE,   "xdut.vst",                  "xdut.vst",               "xdut.xptat.high_middle"),
     "PTAT VCNH stack bottom":           (DIODE,   "xdut.xptat.high_middle",    "xdut.xptat.high_middle", ""),
     "PTAT VCNL diode":                  (DIODE,   "xdut.xptat.low_stack",      "xdut.xptat.low_stack",   ""),
     "PTAT VCNL sink stack":             (DIODE,   "xdut.xptat.sink_stack",     "xdut.xptat.sink_stack",  ""),
@@ -248,6 +249,7 @@ def main():
     with session:
         result = trim(die)
         die.condition(corner.vdd, corner.temp)
+        small = gain_at(session, TONE)
         stop = SETTLE + CYCLES / TONE
         session.run("save i(vout) " + " ".join(f"v({node})" for node in saved_nodes()),
                     f"tran 5n {stop} {SETTLE} 5n")
@@ -271,6 +273,9 @@ def main():
     print_trim(result)
     figure("fundamental_ua", levels[0] * 1e6)
     figure("gain", levels[0] / peak)
+    # the tone's gain against the small-signal gain at f0, codes and condition
+    figure("small_signal_gain", small)
+    figure("centre_change_pct", abs(100 * (levels[0] / peak / small - 1)))
     figure("h2_pct", 100 * levels[1] / levels[0])
     figure("h3_pct", 100 * levels[2] / levels[0])
     figure("thd_pct", thd(levels))

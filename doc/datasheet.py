@@ -307,6 +307,7 @@ def main():
     # per-corner figures of the command benches
     hold = {corner: figures(RUNS["ifband"] / f"spec/hold/{corner}/command.log") for corner in CORNERS}
     model = {corner: figures(RUNS["ifband"] / f"spec/model/{corner}/command.log") for corner in CORNERS}
+    powerup = {corner: figures(RUNS["ifband"] / f"spec/powerup/{corner}/command.log") for corner in CORNERS}
     samples = [figures(folder / "command.log") for folder in run_folders("trim")]
     if len(samples) != 20:
         raise DatasheetError(f"{len(samples)} trim samples in the last run, 20 expected")
@@ -339,6 +340,8 @@ def main():
             f"{model[corner]['transistor_q']:.2f} | {model[corner]['q_error_pct']:.2f} | "
             f"{model[corner]['c1_pf']:.2f} | {model[corner]['c2_pf']:.2f} | "
             f"{model[corner]['sum_phi_rad']:.4f} |" for corner in CORNERS),
+        powerup="; ".join(f"{powerup[corner]['vce_max_10us_v']:.3f} V (10 us) and "
+                          f"{powerup[corner]['vce_max_1us_v']:.3f} V (1 us) at {corner}" for corner in CORNERS),
         trim_codes=", ".join(f"{s['f0_code']:.0f}/{s['q_code']:.0f}" for s in samples),
         thd_record="; ".join(thd_comments), trim_record="; ".join(trim_comments),
         spectrum_record="; ".join(spectrum_comments), trim_good=trim_good, trim_all=trim_all,
@@ -406,7 +409,7 @@ The macro's pins are listed below. The levels and resistances are from `signoff 
 
 ## 3 Electrical characteristics
 
-Each row of the specification and the project's own rows (servo_pm and offpeak_gain of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
+Each row of the specification and the project's own rows (servo_pm, offpeak_gain, model_q and powerup_vce of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
@@ -452,6 +455,8 @@ Trim codes and residuals: the transistors' 20 samples at typical from the run na
 Start-up of I_P with a 10 us supply ramp at each corner, from the startup bench of the run named above (dotted: the design value Vt ln 8/R of each corner):
 
 ![start-up](datasheet_startup.png)
+
+While the supply rises, the cascodes keep every npn13G2's VCE at or below 1.2 V: VCNH stands on followers of the four state nodes, so the cross and input devices' collectors rise with their emitters while the state capacitors charge. The project row powerup_vce (benches/powerup.py) starts the whole macro with every node at 0 V, at the nominal codes with the code pins rising with the supply through 1 kOhm, IIN without signal and IOUT into the next stage's input, and ramps VDD linearly from 0 V to the corner's supply in 10 us and, separately, in 1 us; it reads the highest VCE of every npn13G2 from the start of the ramp until 20 us after its end. The row covers these two ramps; a supply that rises faster than in 1 us is not simulated. Highest VCE in the run named above: {powerup}.
 
 ## 6 Layout
 

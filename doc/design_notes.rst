@@ -546,6 +546,23 @@ Failure met on the way. The sense arrays' law was first written twice, in the mo
 
 The gain at f0 compresses at 20 uA, so the noise bench's signal is now the output of a 20 uA tone at 2.000 MHz (benches/sweep.py's tone_gain: 20 us of settling, 20 whole cycles), after the same production trim and at the row's condition, run before the .noise sweep; the small-signal figure at the same frequency is printed beside it as dr_small_signal_db. ``signoff sim signoff/ifband.toml noise --corner slow --at temp=-40`` and ``--at temp=85`` on the design committed as 51ebdea read dr_db 62.04 and 59.04 dB (63.16 and 60.95 dB from the small-signal gain): the tone's gain was 12.1 % below the .ac gain at -40 C and 19.7 % at 85 C. The binding row (56 dB) is met; the stretch row (62 dB) is met at -40 C by 0.04 dB and missed at 85 C. The transient adds about 2 minutes of CPU a run.
 
+1.31 The npn13G2 collectors at power-up
+---------------------------------------
+
+Fault. While VDD rose from zero, the cross and input devices of both halves (collectors on cxL and cxR) and the splitter's u_R device saw far more VCE than the 1.2 V of the specification. VCNH came up with the PTAT at about 1.5 V of supply and followed VDD, and those collectors stood one cascode VGS below it, while their emitters, the state nodes, stayed near 0 V until the f0 DAC's sources ran (near 2.8 V of supply at typ, the end of the ramp at slow) and the 10 pF capacitors had charged. No bench read a VCE while the supply rose: the thd bench reads vce_max over a tone from an operating point, and the startup bench holds the PTAT and the f0 DAC alone.
+
+Bench. benches/powerup.py (project row powerup_vce, at most 1.2 V at every corner) starts the whole macro with every node at 0 V, at codes 26 and 7 with the code pins rising with the supply through 1 kOhm, IIN without signal and IOUT into the next stage's input, and ramps VDD linearly to the corner's supply in 10 us and in 1 us, each run lasting 20 us past the ramp; it reads the VCE of every npn13G2 group of the thd bench from the start of the ramp, and prints no figure unless the PTAT's dVBE is within 10 % and every state node above 0.3 V at the end. On the circuit of commit 5750d54 (``signoff sim signoff/ifband.toml powerup --corner typ``) it read 1.686 V with the 10 us ramp and 1.754 V with the 1 us ramp, in the node-2 cross devices, with some group above 1.2 V for 3.9 and 5.0 us.
+
+Attempts, each on the working tree with ``signoff sim signoff/ifband.toml powerup`` at the corners named:
+
+- A hold of VCNH near 0.9 V by an sg13_hv_pmos from VCNH to VSS, whose gate a node in the servo released once copies of the sense mirrors' currents (node 1 of both halves) exceeded a sink from the servo's bias. The state nodes never came up: with the collectors held at 0.3 to 0.5 V the cross devices saturated and could not supply the nodes against their return sinks, the nodes rose to 0.45 V and fell back towards 0.2 V, the sense currents never reached the release, and the macro stayed there.
+- The same hold with an sg13_hv_nmos diode in series, near 1.9 V: the state nodes came up and the hold released at about 12.5 us of the 10 us ramp at typ, but while held the collectors stood 1.13 V above the emitters at 0 V. The cross devices need their collectors within about 0.3 V of the shifted bases (about 0.95 V) to charge the nodes, so a hold at a fixed level has about 0.2 V of room at typ and none left over the corners. Not kept.
+- Kept: VCNH stands on the state nodes. Its stack in ifband_ptat (XMN3 on XQH1 and XQH2) now has its foot on a port VST, which four sg13_hv_pmos followers in ifband_servo, one on each capacitor node with their sources tied, hold one VSG above the lowest node; XQH1 and XQH2 keep VST at two VBE where the servo is absent. The collectors on cxL, cxR and the splitter's sc then stand a cascode VGS below a level that rises with their emitters. With the stack's 340 um rppd left in, it read 1.129 and 1.158 V at typ, 1.111 and 1.126 V at fast, and 1.239 V at slow in the splitter's u_R device, whose emitter waits for the late DAC. Without that resistor (0.19 V) and with the followers widened from 2 to 8 um it read 0.927 and 0.925 V at typ, 1.095 and 1.094 V at slow (the splitter's u_R device, 13 us into the 10 us ramp's run) and 0.831 and 0.842 V at fast, never above 1.2 V.
+
+The price is collector headroom at rest: VCNH is 2.24 V at typ and 1.94 V at fast (an operating point of the macro at codes 26 and 7) against about 2.59 V before, and the cross and input devices' VCE at rest is 0.66 to 0.69 V at typ, 0.75 to 0.78 V at slow and 0.56 to 0.61 V at fast (0.88 to 0.92 V at typ before), with the collector within 10 mV of the shifted base at typ and fast. The followers carry 91 % of the stack's current at typ and 94 % at fast, XQH1 and XQH2 the rest. With a 40 uA tone at typ VCNH moves 58 mV peak to peak, against 74 mV on the old stack, which the collectors' swing reached through the cascodes' gates. Runs of the other benches on the working tree (``signoff sim`` at the corner named): thd 0.653 % at typ and 0.696 % at fast at 20 uA, 0.681 and 0.713 % at 40 uA, vce_max 0.722 and 0.646 V; q_trimmed 14.44 % at slow; offpeak_gain 11.89 % at slow; servo_pm 82.0 deg at typ; model_f0 and model_q 0.28 % at typ; startup 0 us at every corner, the startup deck now loading VST with the servo, its state inputs at 0 V; the planted start-up fault still fails the startup row at every corner (no value at slow, and 'timestep too small' in the 1 ms ramp at typ and fast). The figures of the sign-off run are in section 1.12 and the datasheet.
+
+The offpeak bench's tone at f0 moved to the thd bench, whose tone is the same 2.000 MHz after the same trim at the row's condition: it now prints the small-signal gain there and centre_change_pct, and the offpeak bench runs the two tones 5 % either side of f0, which buys back the power-up bench's CPU time (section 1.12). make shares still takes all three tones.
+
 2 Attempts at missed limits
 ===========================
 

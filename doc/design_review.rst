@@ -141,7 +141,7 @@ The table below carries the findings of the review of the built filter and of th
 36   Q drifts with temperature through the base       high      cancel a share of the base currents that         make shares SHARES=base; hold; make hold-  open: the shares are measured (design notes
      currents                                                   follows the state and beta (finding 41)          mc                                         1.27); attempts in design notes 2.7; q_trimmed
                                                                                                                                                             14.46 % at slow, in signoff/pending
-37   the gain at f0 compresses with level and         medium    the same cancellation; dynamic range from a      offpeak bench's tone at f0                 dynamic range from the tone: 59.04 dB at slow
+37   the gain at f0 compresses with level and         medium    the same cancellation; dynamic range from a      thd bench's tone at f0                     dynamic range from the tone: 59.04 dB at slow
      dynamic_range reads high                                   tone at full scale                               (centre_change_pct); noise                 and 85 C (design notes 1.30); compression
                                                                                                                                                             -12.1 % at slow, printed, in signoff/pending
 38   THD on mismatch samples cannot be mended by      high      a balance trim of the halves                     make thd-mc; a row on THD over samples     open, with the balance trim (later work)
@@ -159,4 +159,14 @@ The table below carries the findings of the review of the built filter and of th
 44   the CPU budget breaks with the balance step      high      trim rows without the balance step; five seeds   the CI log's CPU table                     open, with the balance trim (later work)
                                                                 for THD over samples; longest benches first
 45   wake-up within 20 us fails on the servo alone    medium    the servo's integrator keeps its charge          a wake-up row on two mismatch samples      open, with power-down (later work)
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+
+7 Faults found in the built macro's runs
+========================================
+
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+#    Failing case                                     Severity  Fix                                              Test or run                                Status
+===  ===============================================  ========  ===============================================  =========================================  ==============================================
+46   npn13G2 VCE of 1.5 to 1.8 V at power-up          high      VCNH stands on followers of the state nodes      powerup_vce: 10 and 1 us ramps, every      fixed: at most 1.095 V at slow (design notes
+                                                                                                                 corner                                     1.31)
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================

@@ -32,7 +32,7 @@ XR22    segment_21    segment_22    VSS rppd w=0.5u l=1u
 XRT    segment_22    BOTTOM        VSS rsil w=0.5u l=24u
 .ends ifband_ptat_resistor
 
-.subckt ifband_ptat VDD VSS IP VCNH VCNL
+.subckt ifband_ptat VDD VSS IP VCNH VCNL VST
 
 * pmos mirror, degenerated
 XRP1   VDD           source_left   VSS rppd w=0.5u l=80u
@@ -133,11 +133,18 @@ XMP3    drain_out     pmos_gate     source_out    VDD  sg13_hv_pmos w=4u   l=4u 
 XMPC3   IP            pmos_cascode  drain_out     VDD  sg13_hv_pmos w=4u   l=1u  ng=1 as=1.60p ad=1.60p ps=8.8u pd=8.8u
 
 * high cascode bias
+* VCNH stands one VGS of a cascode's density above VST, which the servo's
+* followers of the four state nodes hold one VSG above the lowest node.
+* The cross and input devices' collectors, a cascode's VGS below VCNH,
+* then sit a fixed VCE above their emitters, the state nodes, also while
+* the 10 pF state capacitors charge after power-up: at 0 V they would
+* otherwise see VCNH less a VGS, about 1.7 V. XQH1 and XQH2 hold VST at
+* two VBE without the servo (a bench of this cell alone); in the macro
+* the followers sit lower and leave them under a tenth of the current.
 XRP4   VDD           source_high   VSS rppd w=0.5u l=320u
-XMP4    VCNH          pmos_gate     source_high   VDD  sg13_hv_pmos w=1u   l=4u  ng=1 as=0.40p ad=0.40p ps=2.8u pd=2.8u  ; quarter current, no cascode: VCNH sits near 2.5 V
-XMN3    VCNH          VCNH          high_source   VSS  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.20p ad=0.20p ps=1.8u pd=1.8u  ; current density of a 2u/1u cascode at 4 uA
-XRH    high_source   high_stack    VSS rppd w=0.5u l=340u
-XQH1   high_stack    high_stack    high_middle   VSS npn13G2 Nx=1 selft=0  ; a bias diode heats by mK, and its thermal node stalls slow ramps at zero current
+XMP4    VCNH          pmos_gate     source_high   VDD  sg13_hv_pmos w=1u   l=4u  ng=1 as=0.40p ad=0.40p ps=2.8u pd=2.8u  ; quarter current, no cascode: VCNH sits near 2.2 V at typ
+XMN3    VCNH          VCNH          VST           VSS  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.20p ad=0.20p ps=1.8u pd=1.8u  ; current density of a 2u/1u cascode at 4 uA
+XQH1   VST           VST           high_middle   VSS npn13G2 Nx=1 selft=0  ; a bias diode heats by mK, and its thermal node stalls slow ramps at zero current
 XQH2   high_middle   high_middle   VSS           VSS npn13G2 Nx=1 selft=0
 
 * low cascode bias

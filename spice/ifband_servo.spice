@@ -50,7 +50,23 @@ XR7  C B E VSS ifband_servo_row16
 XC  TOP VSS cap_cmim w=25.82u l=25.82u
 .ends ifband_servo_cap
 
-.subckt ifband_servo VDD VSS VCNL IB N1L N1R N2L N2R
+.subckt ifband_servo VDD VSS VCNL VST IB N1L N1R N2L N2R
+
+* ---------------------------------------------------------------
+* State level
+* ---------------------------------------------------------------
+
+* Four source followers of the capacitor nodes, their sources tied, carry
+* the current of ifband_ptat's VCNH stack (about 1 uA) at one VSG above
+* the lowest node: the foot of VCNH (VST), so that the cascoded collectors
+* of the core and splitter rise with the state nodes at power-up. Each
+* loads its 10 pF node with one 8 um2 gate and draws no current. The
+* nodes of each pair swing in antiphase and the pairs in quadrature, so
+* the tied sources follow the swing only in part.
+XMvL1     VSS   N1L   VST  VST  sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; wide, so VSG stays near 0.6 V and VST below the PTAT's two diodes
+XMvR1     VSS   N1R   VST  VST  sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMvL2     VSS   N2L   VST  VST  sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMvR2     VSS   N2R   VST  VST  sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ---------------------------------------------------------------
 * Sense
@@ -69,7 +85,7 @@ XREL      sel   VSS   VSS  rppd w=1u   l=140u  ; 31 kOhm, 37 mV, copy of y/4; 14
 XRER      ser   VSS   VSS  rppd w=1u   l=140u
 
 * sense cascodes
-XMsnL     dl    VCNL  csl  VSS  sg13_hv_nmos w=8u  l=1u  ng=1 as=4p  ad=4p  ps=17u pd=17u  ; VCE near 0.95 V like the output devices'
+XMsnL     dl    VCNL  csl  VSS  sg13_hv_nmos w=8u  l=1u  ng=1 as=4p  ad=4p  ps=17u pd=17u  ; collector at VCNL less a VGS, as the output devices': VCE 0.26 to 0.54 V at rest over the corners
 XMsnR     dr    VCNL  csr  VSS  sg13_hv_nmos w=8u  l=1u  ng=1 as=4p  ad=4p  ps=17u pd=17u
 
 * ---------------------------------------------------------------
