@@ -148,6 +148,26 @@ The offpeak bench of section 2.6 adds 228 to 267 CPU-s a corner (``signoff run s
 
 The clean-clone run of ``.ci/run`` on commit d449adb (2026-12-24, 8 cores, nothing else running) ended SIGNOFF PASS in both configurations with every fault caught, but took 2467 s and 233.7 CPU-minutes, past the 40 minutes and 200 CPU-minutes that the CI budget allows. Benches that did not change read about 2.4 times their CPU time of the run on commit 6b441cd on the same kind of machine (hold 390 to 441 s against 165 to 178 s, the trim samples 97 to 163 s against 60 to 80 s, the offset samples about 35 s against 9 to 14 s), so the machine at hand is slower for the same work. The benches added in this change cost, on that run, about 17 CPU-minutes for the offpeak bench's tone at f0 (775 to 950 s a corner), about 7 for the noise bench's tone (426 and 474 s a run) and under 2 for the thd bench's knee runs; the model bench's second core run did not show. On 2 cores the run would take about 117 minutes of benches, against CI's 120, so time must be bought back before the next change adds any; this is listed in signoff/pending.
 
+The clean-clone run of ``.ci/run`` on commit a15d537 (2026-12-24, 8 cores, nothing else running), with the power-up bench of section 1.31 and the offpeak bench's tone at f0 moved into the thd bench, ended SIGNOFF PASS in both configurations with every fault caught, and took 835 s and 84.7 CPU-minutes in the benches of both configurations, with the figures below. The machine read the unchanged benches at about their times of the run on 6b441cd, not at the 2.4 times of the run on d449adb; at that factor the same work would come to about 203 CPU-minutes, at the edge of the budget.
+
+==========================  ==========================  ==============================
+Bench                       Runs in a sign-off          CPU s a run
+==========================  ==========================  ==============================
+trim                        20 samples at typ           46 to 76
+hold                        3 corners                   127 to 140
+thd                         3 corners, 20 and 40 uA     138 to 179
+tone                        3 corners                   149 to 174
+offpeak                     3 corners                   236 to 277
+noise                       slow, -40 and 85 C          192 and 171
+servo                       3 corners                   66 to 86
+powerup                     3 corners                   74 to 90
+model                       3 corners                   48 to 53
+offset                      40 samples at typ           9.4 to 11.1
+startup                     3 corners                   15 to 21
+idle                        typ                         8
+core_lag                    3 corners                   1.5 to 2.7
+==========================  ==========================  ==============================
+
 1.13 Start-up from zero
 -----------------------
 
@@ -559,7 +579,7 @@ Attempts, each on the working tree with ``signoff sim signoff/ifband.toml poweru
 - The same hold with an sg13_hv_nmos diode in series, near 1.9 V: the state nodes came up and the hold released at about 12.5 us of the 10 us ramp at typ, but while held the collectors stood 1.13 V above the emitters at 0 V. The cross devices need their collectors within about 0.3 V of the shifted bases (about 0.95 V) to charge the nodes, so a hold at a fixed level has about 0.2 V of room at typ and none left over the corners. Not kept.
 - Kept: VCNH stands on the state nodes. Its stack in ifband_ptat (XMN3 on XQH1 and XQH2) now has its foot on a port VST, which four sg13_hv_pmos followers in ifband_servo, one on each capacitor node with their sources tied, hold one VSG above the lowest node; XQH1 and XQH2 keep VST at two VBE where the servo is absent. The collectors on cxL, cxR and the splitter's sc then stand a cascode VGS below a level that rises with their emitters. With the stack's 340 um rppd left in, it read 1.129 and 1.158 V at typ, 1.111 and 1.126 V at fast, and 1.239 V at slow in the splitter's u_R device, whose emitter waits for the late DAC. Without that resistor (0.19 V) and with the followers widened from 2 to 8 um it read 0.927 and 0.925 V at typ, 1.095 and 1.094 V at slow (the splitter's u_R device, 13 us into the 10 us ramp's run) and 0.831 and 0.842 V at fast, never above 1.2 V.
 
-The price is collector headroom at rest: VCNH is 2.24 V at typ and 1.94 V at fast (an operating point of the macro at codes 26 and 7) against about 2.59 V before, and the cross and input devices' VCE at rest is 0.66 to 0.69 V at typ, 0.75 to 0.78 V at slow and 0.56 to 0.61 V at fast (0.88 to 0.92 V at typ before), with the collector within 10 mV of the shifted base at typ and fast. The followers carry 91 % of the stack's current at typ and 94 % at fast, XQH1 and XQH2 the rest. With a 40 uA tone at typ VCNH moves 58 mV peak to peak, against 74 mV on the old stack, which the collectors' swing reached through the cascodes' gates. Runs of the other benches on the working tree (``signoff sim`` at the corner named): thd 0.653 % at typ and 0.696 % at fast at 20 uA, 0.681 and 0.713 % at 40 uA, vce_max 0.722 and 0.646 V; q_trimmed 14.44 % at slow; offpeak_gain 11.89 % at slow; servo_pm 82.0 deg at typ; model_f0 and model_q 0.28 % at typ; startup 0 us at every corner, the startup deck now loading VST with the servo, its state inputs at 0 V; the planted start-up fault still fails the startup row at every corner (no value at slow, and 'timestep too small' in the 1 ms ramp at typ and fast). The figures of the sign-off run are in section 1.12 and the datasheet.
+The price is collector headroom at rest: VCNH is 2.24 V at typ and 1.94 V at fast (an operating point of the macro at codes 26 and 7) against about 2.59 V before, and the cross and input devices' VCE at rest is 0.66 to 0.69 V at typ, 0.75 to 0.78 V at slow and 0.56 to 0.61 V at fast (0.88 to 0.92 V at typ before), with the collector within 10 mV of the shifted base at typ and fast. The followers carry 91 % of the stack's current at typ and 94 % at fast, XQH1 and XQH2 the rest. With a 40 uA tone at typ VCNH moves 58 mV peak to peak, against 74 mV on the old stack, which the collectors' swing reached through the cascodes' gates. Runs of the other benches on the working tree (``signoff sim`` at the corner named): thd 0.653 % at typ and 0.696 % at fast at 20 uA, 0.681 and 0.713 % at 40 uA, vce_max 0.722 and 0.646 V; q_trimmed 14.44 % at slow; offpeak_gain 11.89 % at slow; servo_pm 82.0 deg at typ; model_f0 and model_q 0.28 % at typ; startup 0 us at every corner, the startup deck now loading VST with the servo, its state inputs at 0 V; the planted start-up fault still fails the startup row at every corner (no value at slow, and 'timestep too small' in the 1 ms ramp at typ and fast). In the clean-clone run of ``.ci/run`` on commit a15d537 (section 1.12) powerup_vce read 0.927 and 0.925 V at typ, 1.095 and 1.094 V at slow and 0.831 and 0.842 V at fast (10 us and 1 us ramps), no group ever above 1.2 V, and every other row was met; vce_max over the 20 uA tone read 0.805 V at slow (0.72 and 0.65 V at typ and fast), q_trimmed 14.44 % at slow, offset's 3 sigma bounds -190 and +226 nA, and thd_40ua 0.71 % at fast.
 
 The offpeak bench's tone at f0 moved to the thd bench, whose tone is the same 2.000 MHz after the same trim at the row's condition: it now prints the small-signal gain there and centre_change_pct, and the offpeak bench runs the two tones 5 % either side of f0, which buys back the power-up bench's CPU time (section 1.12). make shares still takes all three tones.
 

@@ -140,10 +140,10 @@ The table below carries the findings of the review of the built filter and of th
                                                                                                                                                             signoff/pending
 36   Q drifts with temperature through the base       high      cancel a share of the base currents that         make shares SHARES=base; hold; make hold-  open: the shares are measured (design notes
      currents                                                   follows the state and beta (finding 41)          mc                                         1.27); attempts in design notes 2.7; q_trimmed
-                                                                                                                                                            14.46 % at slow, in signoff/pending
+                                                                                                                                                            14.44 % at slow, in signoff/pending
 37   the gain at f0 compresses with level and         medium    the same cancellation; dynamic range from a      thd bench's tone at f0                     dynamic range from the tone: 59.04 dB at slow
      dynamic_range reads high                                   tone at full scale                               (centre_change_pct); noise                 and 85 C (design notes 1.30); compression
-                                                                                                                                                            -12.1 % at slow, printed, in signoff/pending
+                                                                                                                                                            -13.0 % at slow, printed, in signoff/pending
 38   THD on mismatch samples cannot be mended by      high      a balance trim of the halves                     make thd-mc; a row on THD over samples     open, with the balance trim (later work)
      unit counts
 39   two datasheet figures come from no run; the      low       the area from signoff's figure; the ports bench  make datasheet                             fixed: area from the core's run; ports bench

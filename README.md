@@ -15,7 +15,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core of commit 51ebdea, run on 2026-12-24.
+The macro's pins are listed below. IIN and IOUT both rest at one VBE, because the input enters at the splitter's u_L diode and the output drives the next stage's splitter. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the circuit of commit a15d537 with the extracted core, run on 2026-12-24.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -33,28 +33,29 @@ The table below is the datasheet's (doc/datasheet.md, section 3), written by `ma
 
 <!-- results table: written by doc/datasheet.py -->
 
-From `make test` on commit 2dddaf0 (filter run of 2026-12-24 07:21 UTC):
+From `make test` on commit a15d537 (filter run of 2026-12-24 19:16 UTC):
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at most 3 % | 0.87932 | slow | 2.121 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| q_trimmed | at most 15 % | 14.463 | slow | 0.537 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| trim_f0_residual | at most 1.5 % | 0.54941 | typ sample 20 | 0.9506 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
-| thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 59.043 | slow temp=85 | 3.043 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
-| power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 59.043 | slow temp=85 | -2.957 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
-| thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
-| function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| f0_trimmed | at most 3 % | 1.142 | slow | 1.858 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| q_trimmed | at most 15 % | 14.437 | slow | 0.563 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| trim_f0_residual | at most 1.5 % | 0.57669 | typ sample 17 | 0.9233 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| trim_q_residual | at most 10 % | 3.178 | typ sample 8 | 6.822 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| offset | at least -400, at most 400 nA | 225.72 | typ, 3sigma of 40 samples | 174.3 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
+| thd | at most 1 % | 0.69571 | fast ipeak=2e-05 | 0.3043 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 58.976 | slow temp=85 | 2.976 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| power | at most 0.5 mW | 0.32743 | typ | 0.1726 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| dynamic_range_62 | at least 62 dB | 58.976 | slow temp=85 | -3.024 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| thd_40ua | at most 1 % | 0.71251 | fast ipeak=4e-05 | 0.2875 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
+| function_typ | at least 18 dB | 23.139 | typ | 5.139 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| function | at least 18 dB | 22.543 | fast | 4.543 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| vce_max | at most 1.2 V | 0.80461 | slow ipeak=2e-05 | 0.3954 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.16835 | slow | 0.8317 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_q | at most 3 % | 0.17792 | slow | 2.822 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_f0 | at most 1 % | 0.2812 | typ | 0.7188 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| servo_pm | at least 60 deg | 80.008 | fast | 20.01 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| offpeak_gain | at most 15 % | 11.892 | slow | 3.108 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_q | at most 3 % | 0.28297 | typ | 2.717 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| powerup_vce | at most 1.2 V | 1.0948 | slow | 0.1052 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 <!-- end of results table -->

@@ -3,7 +3,7 @@
 
 nickel-ifband is a hard macro in IHP SG13G2: the channel filter of a low-IF receiver. It is a current-mode, second-order, class-AB log-domain bandpass at 2.000 MHz with a Q of 10, built from npn13G2 arrays on grounded 10 pF cap_cmim capacitors. A PTAT reference sets every core current through two trim DACs, and each die is trimmed by a 6-bit f0 code and a 4-bit Q code.
 
-Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit 2dddaf0: `signoff run signoff/ifband.toml` ended PASS (2026-12-24 07:21 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-24 06:20 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
+Every figure below is from one run, named where it is given. The electrical figures are from `make test` on commit a15d537: `signoff run signoff/ifband.toml` ended PASS (2026-12-24 19:16 UTC) and `signoff run signoff/ifband_core.toml` ended PASS (2026-12-24 19:04 UTC). In those runs the core is the extracted netlist of the drawn layout and every other block its schematic. Model figures are from the SystemVerilog model (model/ifband.sv) and say so.
 
 ## 1 Block diagram
 
@@ -20,7 +20,7 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the extracted core of commit 51ebdea, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the circuit of commit a15d537 with the extracted core, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
 
 | Pin | Direction | Level and resistance |
 |---|---|---|
@@ -32,28 +32,29 @@ The macro's pins are listed below. The levels and resistances are from `signoff 
 
 ## 3 Electrical characteristics
 
-Each row of the specification and the project's own rows (servo_pm and offpeak_gain of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
+Each row of the specification and the project's own rows (servo_pm, offpeak_gain, model_q and powerup_vce of the filter, sum_phi of the core alone) are listed below with the worst figure of the run named above, the corner where it occurred and the margin to the limit (positive when met). A stretch row gates nothing.
 
 | Row | Limit | Worst | Where | Margin | Run | Kind, status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at most 3 % | 0.87932 | slow | 2.121 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| q_trimmed | at most 15 % | 14.463 | slow | 0.537 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| trim_f0_residual | at most 1.5 % | 0.54941 | typ sample 20 | 0.9506 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| trim_q_residual | at most 10 % | 3.0591 | typ sample 10 | 6.941 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
-| offset | at least -400, at most 400 nA | 283.54 | typ, 3sigma of 40 samples | 116.5 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
-| thd | at most 1 % | 0.70122 | fast ipeak=2e-05 | 0.2988 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| dynamic_range | at least 56 dB | 59.043 | slow temp=85 | 3.043 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
-| power | at most 0.5 mW | 0.32757 | typ | 0.1724 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| dynamic_range_62 | at least 62 dB | 59.043 | slow temp=85 | -2.957 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
-| thd_40ua | at most 1 % | 0.73503 | fast ipeak=4e-05 | 0.265 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
-| function_typ | at least 18 dB | 23.18 | typ | 5.18 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
-| function | at least 18 dB | 22.66 | fast | 4.66 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| vce_max | at most 1.2 V | 1.0292 | fast ipeak=2e-05 | 0.1708 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| f0_trimmed | at most 3 % | 1.142 | slow | 1.858 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| q_trimmed | at most 15 % | 14.437 | slow | 0.563 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| trim_f0_residual | at most 1.5 % | 0.57669 | typ sample 17 | 0.9233 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| trim_q_residual | at most 10 % | 3.178 | typ sample 8 | 6.822 | filter, extracted core, typ, 20 samples (20 values) | binding, met on the schematic |
+| offset | at least -400, at most 400 nA | 225.72 | typ, 3sigma of 40 samples | 174.3 | filter, extracted core, typ, 40 samples (2 values) | binding, met on the schematic |
+| thd | at most 1 % | 0.69571 | fast ipeak=2e-05 | 0.3043 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| dynamic_range | at least 56 dB | 58.976 | slow temp=85 | 2.976 | filter, extracted core, slow, nominal die (2 values) | binding, met on the schematic |
+| power | at most 0.5 mW | 0.32743 | typ | 0.1726 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| dynamic_range_62 | at least 62 dB | 58.976 | slow temp=85 | -3.024 | filter, extracted core, slow, nominal die (2 values) | stretch, missed on the schematic (stretch) |
+| thd_40ua | at most 1 % | 0.71251 | fast ipeak=4e-05 | 0.2875 | filter, extracted core, typ, slow, fast, nominal die (3 values) | stretch, met on the schematic (stretch) |
+| function_typ | at least 18 dB | 23.139 | typ | 5.139 | filter, extracted core, typ, nominal die (1 values) | binding, met on the schematic |
+| function | at least 18 dB | 22.543 | fast | 4.543 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| vce_max | at most 1.2 V | 0.80461 | slow ipeak=2e-05 | 0.3954 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | startup | at most 20 us | 0 | typ | 20 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_f0 | at most 1 % | 0.16835 | slow | 0.8317 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| servo_pm | at least 60 deg | 80.026 | fast | 20.03 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| offpeak_gain | at most 15 % | 12.334 | slow | 2.666 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
-| model_q | at most 3 % | 0.17792 | slow | 2.822 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_f0 | at most 1 % | 0.2812 | typ | 0.7188 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| servo_pm | at least 60 deg | 80.008 | fast | 20.01 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| offpeak_gain | at most 15 % | 11.892 | slow | 3.108 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| model_q | at most 3 % | 0.28297 | typ | 2.717 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
+| powerup_vce | at most 1.2 V | 1.0948 | slow | 0.1052 | filter, extracted core, typ, slow, fast, nominal die (3 values) | binding, met on the schematic |
 | sum_phi | at most 0.015 rad | 0.01277 | slow | 0.00223 | core alone, extracted, typ, slow, fast, nominal die (3 values) | binding, met |
 
 ## 4 Trim
@@ -69,11 +70,11 @@ The hold bench of the run named above trimmed the nominal die of each corner at 
 
 | Corner | F0CODE | QCODE | f0 at trim (MHz) | Q at trim | worst f0 error (%) | worst Q error (%) |
 |---|---|---|---|---|---|---|
-| typ | 26 | 7 | 2.0078 | 9.964 | 0.68 | 5.96 |
-| slow | 42 | 5 | 2.0002 | 10.250 | 0.88 | 14.46 |
-| fast | 11 | 8 | 2.0004 | 9.893 | 0.34 | 6.19 |
+| typ | 26 | 7 | 2.0021 | 9.958 | 0.49 | 6.00 |
+| slow | 42 | 5 | 1.9952 | 10.248 | 1.14 | 14.44 |
+| fast | 11 | 8 | 1.9938 | 9.887 | 0.69 | 6.26 |
 
-The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE 28/6, 31/5, 28/7, 31/5, 28/6, 33/6, 22/7, 25/8, 22/8, 20/8, 20/6, 25/7, 26/7, 21/8, 28/6, 32/6, 21/8, 23/9, 30/6, 26/7.
+The 20 mismatch samples of the trim row at typical ended on F0CODE/QCODE 26/8, 42/5, 27/8, 30/6, 25/9, 22/5, 26/6, 27/8, 22/7, 21/8, 25/6, 23/8, 18/8, 26/7, 24/7, 39/5, 30/6, 31/8, 28/5, 21/9.
 
 ## 5 Typical curves
 
@@ -85,7 +86,7 @@ At full scale the response is not the small-signal one. The gain against the ton
 
 ![large-signal sweep](datasheet_sweep.png)
 
-THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 26 and QCODE 7 (f0 2.0107 MHz, Q 9.977); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.66 % at 20 uA, 0.70 % at 40 uA). The model's distortion is the lag's H3 and the base currents' loss in the square of the state; the transistors' distortion also comes from terms that it leaves out, the output path and the capacitance between the halves at full swing among them (design notes 1.15, 1.17 and 1.29).
+THD against the input's peak amplitude at 2.000 MHz. The line is the model (generated by benches/model_records.py: python3 -m benches.model_records thd --parameters build/model/spec/model/typ/model_parameters.txt; model at typical, trimmed by the production search to F0CODE 26 and QCODE 7 (f0 2.0107 MHz, Q 9.977); tones at 2.000 MHz, 10 cycles after 20 us); the squares are the transistors' thd and thd_40ua rows at typical from the run named above (0.65 % at 20 uA, 0.68 % at 40 uA). The model's distortion is the lag's H3 and the base currents' loss in the square of the state; the transistors' distortion also comes from terms that it leaves out, the output path and the capacitance between the halves at full swing among them (design notes 1.15, 1.17 and 1.29).
 
 ![THD](datasheet_thd.png)
 
@@ -99,9 +100,11 @@ Start-up of I_P with a 10 us supply ramp at each corner, from the startup bench 
 
 ![start-up](datasheet_startup.png)
 
+While the supply rises, the cascodes keep every npn13G2's VCE at or below 1.2 V: VCNH stands on followers of the four state nodes, so the cross and input devices' collectors rise with their emitters while the state capacitors charge. The project row powerup_vce (benches/powerup.py) starts the whole macro with every node at 0 V, at the nominal codes with the code pins rising with the supply through 1 kOhm, IIN without signal and IOUT into the next stage's input, and ramps VDD linearly from 0 V to the corner's supply in 10 us and, separately, in 1 us; it reads the highest VCE of every npn13G2 from the start of the ramp until 20 us after its end. The row covers these two ramps; a supply that rises faster than in 1 us is not simulated. Highest VCE in the run named above: 0.927 V (10 us) and 0.925 V (1 us) at typ; 1.095 V (10 us) and 1.094 V (1 us) at slow; 0.831 V (10 us) and 0.842 V (1 us) at fast.
+
 ## 6 Layout
 
-The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.2006 mm2 (signoff's figure ifband_core.area_um2 in the `signoff run signoff/ifband_core.toml` of 2026-12-24 06:20 UTC).
+The core is drawn by layout/ifband_core.py (`make layout`) and measures 0.2006 mm2 (signoff's figure ifband_core.area_um2 in the `signoff run signoff/ifband_core.toml` of 2026-12-24 19:04 UTC).
 
 ![ifband_core layout](ifband_core_layout.png)
 
@@ -111,8 +114,8 @@ model/ifband.sv integrates the left and right state equations of the core in rea
 
 | Corner | model f0 (MHz) | transistors' f0 (MHz) | f0 error (%) | model Q | transistors' Q | Q error (%) | C1 (pF) | C2 (pF) | sum of lags (rad) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2.0107 | 2.0078 | 0.15 | 9.98 | 9.96 | 0.13 | 13.89 | 10.94 | 0.0106 |
-| slow | 1.7066 | 1.7037 | 0.17 | 9.97 | 9.95 | 0.18 | 15.12 | 11.96 | 0.0124 |
-| fast | 2.4048 | 2.4027 | 0.09 | 10.10 | 10.10 | 0.06 | 12.69 | 9.93 | 0.0090 |
+| typ | 2.0077 | 2.0021 | 0.28 | 9.99 | 9.96 | 0.28 | 13.91 | 10.96 | 0.0107 |
+| slow | 1.7043 | 1.7001 | 0.25 | 9.97 | 9.95 | 0.26 | 15.14 | 11.97 | 0.0125 |
+| fast | 2.4006 | 2.3943 | 0.26 | 10.12 | 10.09 | 0.25 | 12.71 | 9.95 | 0.0092 |
 
 `make model` runs the model bench at typical and then the model's self-checking bench (model/ifband_tb.sv), which holds the f0 and Q of a step's ringing and the gain of a tone at f0 against the linearised equations of the same parameters.
