@@ -1,6 +1,6 @@
 ifband ports bench
 * ---------------------------------------------------------------------
-* ports.sp  IIN and IOUT rest voltages and resistances
+* ports.sp  IIN and IOUT rest voltages, IIN's resistance, IOUT's admittance
 * ---------------------------------------------------------------------
 
 .include benches/fixture.sp
@@ -27,19 +27,23 @@ let iin_kohm_2meg = input[19]
 echo "iin_kohm_100k = $&iin_kohm_100k"
 echo "iin_kohm_2meg = $&iin_kohm_2meg"
 
-* output resistance
+* output admittance
 * The test current splits between the macro and the load splitter, and
-* i(vout) is the load's share, so the macro takes the rest. Only 100 kHz
-* is read, since at 2 MHz the macro's share is mostly capacitive.
+* i(vout) is the load's share, so the macro takes the rest. IOUT's
+* admittance is mostly capacitive, so it is given as a capacitance and a
+* parallel resistance, from its imaginary and real parts at 100 kHz; the
+* real part of the impedance would be 1/(w^2 R C^2), no resistance at all.
 alter @itin[acmag] = 0
 alter @itout[acmag] = 1
 ac lin 20 100k 2meg
 let macro = 1 - i(vout)
-let output = real(v(iout)/macro)/1e6
+let admittance = macro/v(iout)
 let load = real(v(iout)/i(vout))/1e3
-let iout_mohm_100k = output[0]
+let iout_gohm_100k = 1/real(admittance[0])/1e9
+let iout_ff_100k = imag(admittance[0])/(2*pi*frequency[0])*1e15
 let load_kohm_100k = load[0]
-echo "iout_mohm_100k = $&iout_mohm_100k"
+echo "iout_gohm_100k = $&iout_gohm_100k"
+echo "iout_ff_100k = $&iout_ff_100k"
 echo "load_kohm_100k = $&load_kohm_100k"
 
 * CPU time
