@@ -301,7 +301,7 @@ thd is still missed at ss_bcs (1.32 %), where the trim ended on F0CODE 21 and QC
 
 layout/ifband_core.py draws ifband_core with klayout.db (``make layout``). The kit's fixed npn13G2 cell from sg13g2_pr.gds is placed on a 5.8 by 6.21 um pitch, at which neighbouring units share their substrate ring, in 24 rows of the 128-unit arrays (16 units of each half a row, eight rows each of the output devices, the node-1 sinks and the node-2 sinks) and 4 rows of the small arrays, each row 34 places wide with a dummy at each end and the spare places filled with dummies. L and R are interleaved and mirrored about each row's centre. The state capacitors are one 10 by 10 array of 20.37 um cap_cmim units on one Metal5 plate on VSS: 16 units for each of N1L, N1R, N2L and N2R in common centroid and a ring of 36 dummies tied to the plate. The schematic writes each capacitor as the same 16 units (16 x 20.37 um squares give 10.011 pF against 10.013 pF of the 81.65 um plate, and the kit allows at most 8 pF in one cmim). DRC and LVS are judged by ``signoff run signoff/ifband_core.toml``, with one row on the core alone: sum_phi of benches/core_lag.sp, the core without the splitter, whose input nodes sit on 16-unit diodes at Iq as the splitter's at rest.
 
-Magic's netlist loses the schematic's selft=0 on every npn13G2 unit. The first extracted core bench took 14.3 s of CPU against 2.0 s on the schematic, and with selft=0 put back it took 2.4 s and gave the same lags. ``make layout`` therefore writes build/extracted/ifband_core_units.spice from Magic's netlist with selft=0 on each of the 852 units and the 100 dummies (every terminal and the substrate on VSS) left out, and both configurations simulate that netlist (``extracted``). Every capacitor that Magic extracts stays in it. The core's cascodes and arrays are renumbered by extraction, so the core bench reads the arrays' currents off replica units at the arrays' terminal voltages, and the idle and output decks read the cascodes' VDS - VDSAT off replicas. On the schematic the replicas agree with the devices they stand for to 0.02 % (node currents 22.827 against 22.832 nA) and exactly for the margins. The offset deck takes y_L and y_R from the mirror's devices and IOUT. The design decks run on the extracted core as well (``signoff sim signoff/ifband.toml servo --corner typ,slow,fast``, ``ports`` and ``output``): the servo's phase margin read 81.9, 83.2 and 79.9 deg as on the schematic, IOUT's output resistance 0.28 MΩ at typ (0.14 to 0.62 MΩ) against 0.34 MΩ, and the y_R cascode's margin 0.069 V. The output deck feeds the core with fixed bias currents, which put the extracted core's f0 at 1.78 MHz, so its 2 MHz tone falls off the peak (gain 0.68) and its harmonics are not comparable with those of section 1.17.
+Magic's netlist loses the schematic's selft=0 on every npn13G2 unit. The first extracted core bench took 14.3 s of CPU against 2.0 s on the schematic, and with selft=0 put back it took 2.4 s and gave the same lags. ``make layout`` therefore writes build/extracted/ifband_core_units.spice from Magic's netlist with selft=0 on each of the 852 units and the 100 dummies (every terminal and the substrate on VSS) left out, and both configurations simulate that netlist (``extracted``). Every capacitor that Magic extracts stays in it. The core's cascodes and arrays are renumbered by extraction, so the core bench reads the arrays' currents off replica units at the arrays' terminal voltages, and the idle and output decks read the cascodes' VDS - VDSAT off replicas. On the schematic the replicas agree with the devices they stand for to 0.02 % (node currents 22.827 against 22.832 nA) and exactly for the margins. The offset deck takes y_L and y_R from the mirror's devices and IOUT. The design decks run on the extracted core as well (``signoff sim signoff/ifband.toml servo --corner typ,slow,fast``, ``ports`` and ``output``): the servo's phase margin read 81.9, 83.2 and 79.9 deg as on the schematic, the real part of IOUT's impedance at 100 kHz 0.28 MΩ at typ (0.14 to 0.62 MΩ) against 0.34 MΩ (a capacitive port's 1/(w^2 R C^2), not its resistance), and the y_R cascode's margin 0.069 V. The output deck feeds the core with fixed bias currents, which put the extracted core's f0 at 1.78 MHz, so its 2 MHz tone falls off the peak (gain 0.68) and its harmonics are not comparable with those of section 1.17.
 
 Five draws were made, each measured by the command given.
 

@@ -161,12 +161,14 @@ The table below carries the findings of the review of the built filter and of th
 45   wake-up within 20 us fails on the servo alone    medium    the servo's integrator keeps its charge          a wake-up row on two mismatch samples      open, with power-down (later work)
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 
-7 Faults found in the built macro's runs
-========================================
+7 Faults found in the built macro and its documents
+===================================================
 
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 #    Failing case                                     Severity  Fix                                              Test or run                                Status
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================
 46   npn13G2 VCE of 1.5 to 1.8 V at power-up          high      VCNH stands on followers of the state nodes      powerup_vce: 10 and 1 us ramps, every      fixed: at most 1.095 V at slow (design notes
                                                                                                                  corner                                     1.31)
+47   IOUT's "output resistance" was the real part     low       pin tables give IOUT's capacitance and parallel  ports bench (a design bench)               fixed: 66 fF and 0.88 to 2.2 GOhm over the
+     of a capacitive impedance                                  resistance from its admittance                                                              corners
 ===  ===============================================  ========  ===============================================  =========================================  ==============================================

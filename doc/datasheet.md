@@ -20,13 +20,13 @@ The signal and bias paths are shown below.
 
 ## 2 Pins
 
-The macro's pins are listed below. The levels and resistances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, real parts at 100 kHz) on the circuit of commit a15d537 with the extracted core, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
+The macro's pins are listed below. The levels and impedances are from `signoff sim signoff/ifband.toml ports --corner typ,slow,fast` (benches/ports.sp, nominal codes, IIN's resistance as the real part of its impedance at 100 kHz, IOUT's capacitance and parallel resistance from the imaginary and real parts of its admittance at 100 kHz) on commit a480e71 with the extracted core, run on 2026-12-24; the ports bench is a design bench that `make test` does not run.
 
-| Pin | Direction | Level and resistance |
+| Pin | Direction | Level and impedance |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IIN | current in | one VBE (0.631 V at typ, 0.730 V at slow, 0.542 V at fast), 3.05 kOhm at typ (2.78 to 3.29 kOhm); no DC may be drawn from it |
-| IOUT | current out | y_L - y_R into the next stage's input at one VBE (0.628, 0.735 and 0.530 V), output resistance 0.36 MOhm at typ (0.26 to 0.66 MOhm) |
+| IOUT | current out | y_L - y_R into the next stage's input (2.6 to 4.1 kOhm) at one VBE (0.628, 0.735 and 0.530 V); its impedance at 100 kHz is capacitive: 66 fF in parallel with 1.6 GOhm at typ (0.88 to 2.2 GOhm over the corners) |
 | F0CODE[5:0] | static in | f0 trim code, VDD CMOS levels |
 | QCODE[3:0] | static in | Q trim code, VDD CMOS levels |
 
