@@ -22,9 +22,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from trim.runner import F0_PINS, Q_PINS
+
 from .filter import Corner, figure, open_die, print_cpu
 from .spectrum import read_wave
-from .thd import members, vce
+from .thd import members, saved_nodes, vce
 
 RAMPS = {"10us": 10e-6, "1us": 1e-6}
 # settling after the end of the ramp, and the window at the end of the
@@ -35,7 +37,8 @@ STATE_LOW = 0.3
 STEP = 20e-9
 LIMIT = 1.2
 STATE_NODES = ("xdut.n1l", "xdut.n1r", "xdut.n2l", "xdut.n2r")
-CODE_PINS = ("vf0c5", "vf0c4", "vf0c3", "vf0c2", "vf0c1", "vf0c0", "vq3", "vq2", "vq1", "vq0")
+# the PTAT's dVBE, across its composite resistor
+DVBE_NODE = "xdut.xptat.wide_emitter"
 # the kit's npn13G2 emission coefficient, as in the startup and idle decks
 NF_NPN13G2 = 1.018
 
@@ -43,7 +46,7 @@ NF_NPN13G2 = 1.018
 def ramp(session, vdd, rise):
     """The supply and every code pin that the fixture ties high rise together from zero."""
     commands = [f"alter @vsup[pwl] = [ 0 0 {rise:g} {vdd:g} ]"]
-    for pin in CODE_PINS:
+    for pin in F0_PINS + Q_PINS:
         level = session.value(f"@{pin}[dc]")
         if level > 0:
             commands.append(f"alter @{pin}[pwl] = [ 0 0 {rise:g} {level:g} ]")
@@ -51,25 +54,20 @@ def ramp(session, vdd, rise):
 
 
 def run(session, corner, name, rise):
+    """One ramp: time, each group's VCE, the state nodes' waveforms and dVBE."""
     groups = members()
-    stop = rise + SETTLE
     ramp(session, corner.vdd, rise)
     waves = [f"pu_{index}" for index in range(len(groups))]
-    nodes = {node for row in groups.values() for node in (row[0], row[2]) if node}
-    nodes |= set(STATE_NODES) | {"xdut.xptat.wide_emitter"}
-    session.run("save " + " ".join(f"v({node})" for node in sorted(nodes)))
-    session.run(f"tran {STEP:g} {stop:g} 0 {STEP:g} uic")
+    probes = [f"v({node})" for node in STATE_NODES + (DVBE_NODE,)]
+    session.run("save " + " ".join(f"v({node})" for node in sorted(set(saved_nodes()) | set(STATE_NODES)
+                                                                    | {DVBE_NODE})))
+    session.run(f"tran {STEP:g} {rise + SETTLE:g} 0 {STEP:g} uic")
     session.run(*(f"let {wave} = {vce(*row)}" for wave, row in zip(waves, groups.values())),
-                "linearize " + " ".join(waves + [f"v({node})" for node in STATE_NODES]
-                                        + ["v(xdut.xptat.wide_emitter)"]))
+                "linearize " + " ".join(waves + probes))
     path = corner.folder / f"powerup_{name}.txt"
-    session.run(f"wrdata {path.name} " + " ".join(waves))
-    states = corner.folder / f"powerup_{name}_states.txt"
-    session.run(f"wrdata {states.name} " + " ".join(f"v({node})" for node in STATE_NODES)
-                + " v(xdut.xptat.wide_emitter)")
-    time, columns = read_wave(path, columns=2 * len(groups))
-    _, state = read_wave(states, columns=2 * (len(STATE_NODES) + 1))
-    return time, dict(zip(groups, columns)), state[:-1], state[-1]
+    session.run(f"wrdata {path.name} " + " ".join(waves + probes))
+    time, columns = read_wave(path, columns=2 * (len(waves) + len(probes)))
+    return time, dict(zip(groups, columns)), columns[len(waves):-1], columns[-1]
 
 
 class PowerupError(ValueError):
